@@ -1,0 +1,37 @@
+CONFIG := signoff/ilmrefbuffer.toml
+CORNER ?= tt
+VENV := build/venv
+READY := $(VENV)/.ready
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+SYSTEM_BENCHES := settle stability static idle startup trim
+BLOCK_BENCHES := a1_loop a1_dc a1_slew a2_step a2_idle a2_loop bias_gen bias_startup trim_dac column_switch
+
+.PHONY: all test unit signoff pending cases $(SYSTEM_BENCHES) $(BLOCK_BENCHES)
+
+all: $(SYSTEM_BENCHES)
+
+$(READY): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# one testbench at one corner without mismatch, e.g. make settle CORNER=ss_3v6_m40
+$(SYSTEM_BENCHES) $(BLOCK_BENCHES): $(READY)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
+
+# what CI runs
+test: unit signoff pending
+
+unit: $(READY)
+	python -m pytest -q tests
+
+signoff: $(READY)
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+cases: $(READY)
+	python tests/cases/make_trim_cases.py

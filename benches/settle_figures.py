@@ -1,0 +1,79 @@
+"""Settling time of each event in the settle testbench, and the charge of A2's idle half."""
+
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ilmrefbuffer.measure import (MeasureError, crossings, opposite_charge, read_table,  # noqa: E402
+                                  settle_time, value_at)
+
+EVENTS = 16
+SPAN = 14e-6
+TARGET_BAND = 10e-3  # a column that ends farther than this from the tap has not followed it
+GROUPS = {"v(s1)": 1, "v(s4)": 4, "v(s11)": 11}
+PROBE = {0: "v(xline.n4)", 1: "v(xline.col15)", 4: "v(xline.col14)", 16: "v(xline.col15)"}
+
+
+def events(wave, vdd):
+    """Time, kind, direction and column count of every step and line change."""
+    time, tap = wave["time"], wave["v(tap)"]
+    found = []
+    for rising in (True, False):
+        for t in crossings(time, tap, vdd / 2, rising):
+            found.append((t, "step", 1 if rising else -1))
+    rises = sorted(t for name in GROUPS for t in crossings(time, wave[name], vdd / 2))
+    for t in rises:
+        if found and any(kind == "line" and abs(t - other) < 100e-9 for other, kind, _ in found):
+            continue
+        found.append((t, "line", 0))
+    found.sort()
+
+    described = []
+    for t, kind, sign in found:
+        columns = sum(size for name, size in GROUPS.items() if value_at(time, wave[name], t + 1e-6) > vdd / 2)
+        if columns not in PROBE:
+            raise MeasureError(f"event at {t * 1e6:.3f} us has {columns} columns on")
+        probe = PROBE[columns]
+        if kind == "line":
+            before = value_at(time, wave[probe], t - 50e-9)
+            sign = 1 if value_at(time, tap, t) > before else -1
+        described.append((t, kind, sign, columns, probe))
+    return described
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    names = ["time", "v(tap)", *GROUPS, *sorted(set(PROBE.values())), "a2_source", "a2_sink"]
+    wave = read_table(folder / "settle.txt", names)
+
+    found = events(wave, vdd)
+    if len(found) != EVENTS:
+        raise MeasureError(f"found {len(found)} events, expected {EVENTS}")
+
+    rows = []
+    for t, kind, sign, columns, probe in found:
+        target = value_at(wave["time"], wave["v(tap)"], t + SPAN)
+        settle = settle_time(wave["time"], wave[probe], t, span=SPAN, target=target, target_band=TARGET_BAND)
+        charge = opposite_charge(wave["time"], wave["a2_source"], wave["a2_sink"], t, t + SPAN, sign)
+        rows.append((t * 1e6, kind, sign, columns, settle * 1e6, charge * 1e12))
+
+    with open(folder / "settle_events.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["event_us", "kind", "direction", "columns", "settle_us", "opposite_charge_pc"])
+        writer.writerows(rows)
+    for row in rows:
+        print(f"settle_us = {row[4]:.6g}")
+    for row in rows:
+        print(f"opposite_charge_pc = {abs(row[5]):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        sys.exit(f"settle_figures: {error}")

@@ -1,0 +1,1 @@
+"""Production trim, measurements and model of the ilmrefbuffer gamma reference buffer."""

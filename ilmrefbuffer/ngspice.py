@@ -1,0 +1,62 @@
+"""An ngspice process driven through its pipe mode, so that one mismatch draw serves many analyses."""
+
+import re
+import subprocess
+
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (-?[0-9.]+)")
+
+
+class SimulationError(RuntimeError):
+    """ngspice reported an error, died, or did not answer."""
+
+
+class Session:
+    def __init__(self, deck, cwd):
+        self.count = 0
+        self.log = open(f"{cwd}/ngspice_session.log", "w")
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=cwd, text=True,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
+        self.run("set num_threads=1")
+
+    def run(self, *commands):
+        """Send commands and return ngspice's output lines; any error line raises."""
+        self.count += 1
+        marker = f"__done_{self.count}__"
+        for command in (*commands, f"echo {marker}"):
+            self.process.stdin.write(command + "\n")
+        self.process.stdin.flush()
+
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SimulationError(f"ngspice ended while running {commands!r}")
+            self.log.write(line)
+            line = line.rstrip("\n")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        errors = [line for line in lines if re.search(r"\berror\b|no convergence|singular matrix", line, re.I)]
+        if errors:
+            raise SimulationError(f"ngspice: {errors[0].strip()} (after {commands!r})")
+        return lines
+
+    def temperatures(self, lines):
+        return [float(match.group(1)) for line in lines for match in [TEMPERATURE.search(line)] if match]
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, subprocess.TimeoutExpired):
+                self.process.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

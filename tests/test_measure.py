@@ -1,0 +1,156 @@
+import numpy as np
+import pytest
+
+from ilmrefbuffer.measure import (MeasureError, crossings, loop_margin, read_blocks, read_table,
+                                  opposite_charge, settle_time, tian_loop_gain, window_mean)
+
+
+def exponential(tau, step=2.7, start=0.3, event=1e-6, stop=20e-6, points=40001):
+    time = np.linspace(0, stop, points)
+    value = np.where(time < event, start, start + step * (1 - np.exp(-(time - event) / tau)))
+    return time, value
+
+
+# SETTLING
+@pytest.mark.parametrize("tau", [0.5e-6, 1e-6])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_exponential(tau, sign):
+    time, value = exponential(tau, step=2.7 * sign, start=1.65)
+    expected = tau * np.log(2.7 / 5e-3)
+    assert settle_time(time, value, 1e-6) == pytest.approx(expected, rel=2e-3)
+
+
+def test_settle_time_counts_a_late_glitch():
+    time, value = exponential(0.5e-6)
+    value = value + np.where((time > 8e-6) & (time < 8.2e-6), 20e-3, 0)
+    assert settle_time(time, value, 1e-6) == pytest.approx(7.2e-6, abs=20e-9)
+
+
+def test_settle_time_drifting_tail_is_not_settled():
+    time, value = exponential(5e-6)
+    assert settle_time(time, value, 1e-6) == 14e-6
+
+
+def test_settle_time_far_from_target_is_not_settled():
+    time, value = exponential(0.5e-6)
+    assert settle_time(time, value, 1e-6, target=3.0, target_band=10e-3) < 5e-6
+    assert settle_time(time, value, 1e-6, target=3.1, target_band=10e-3) == 14e-6
+
+
+def test_settle_time_quiet_signal_is_zero():
+    time = np.linspace(0, 20e-6, 101)
+    assert settle_time(time, np.full_like(time, 1.0), 1e-6) == 0.0
+
+
+def test_settle_time_needs_whole_window():
+    time, value = exponential(0.5e-6, stop=10e-6)
+    with pytest.raises(MeasureError):
+        settle_time(time, value, 1e-6)
+
+
+# CROSSINGS, MEANS, CHARGE
+def test_crossings_both_directions():
+    time = np.linspace(0, 4, 401)
+    value = np.sin(np.pi * time)
+    assert crossings(time, value, 0.5, rising=True) == pytest.approx([1 / 6, 2 + 1 / 6], abs=1e-3)
+    assert crossings(time, value, 0.5, rising=False) == pytest.approx([5 / 6, 2 + 5 / 6], abs=1e-3)
+
+
+def test_window_mean_of_ramp():
+    time = np.array([0.0, 1.0, 3.0, 4.0])
+    assert window_mean(time, time * 2, 1.0, 3.0) == pytest.approx(4.0)
+    with pytest.raises(MeasureError):
+        window_mean(time, time, 3.0, 5.0)
+
+
+@pytest.mark.parametrize("sign, expected", [(1, 2e-12), (-1, 6e-12)])
+def test_opposite_charge_reads_the_idle_device(sign, expected):
+    time = np.linspace(0, 4e-6, 4001)
+    source = np.where(time < 2e-6, 3e-6, 0.0)   # 6 pC
+    sink = np.where(time >= 2e-6, -1e-6, 0.0)   # 2 pC, negative by its sign convention
+    assert opposite_charge(time, source, sink, 0, 4e-6, sign) == pytest.approx(expected, rel=1e-3)
+
+
+def test_opposite_charge_needs_direction():
+    with pytest.raises(MeasureError):
+        opposite_charge([0, 1], [0, 0], [0, 0], 0, 1, 0)
+
+
+# LOOPS
+def two_pole(frequency, dc_gain=1e5, first=20.0, second=4e6):
+    s = 2j * np.pi * frequency
+    return dc_gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_loop_margin_of_two_pole_loop():
+    frequency = np.logspace(0, 9, 500)
+    ugf, pm = loop_margin(frequency, two_pole(frequency))
+    expected_ugf = 1.8203e6
+    assert ugf == pytest.approx(expected_ugf, rel=5e-3)
+    assert pm == pytest.approx(90 - np.degrees(np.arctan(expected_ugf / 4e6)), abs=0.2)
+
+
+def test_loop_margin_takes_last_crossing():
+    frequency = np.logspace(0, 9, 900)
+    s = 2j * np.pi * frequency
+    # a notch dips below unity at 1 kHz before the main crossover near 1.8 MHz
+    notch = (1 + (s / (2 * np.pi * 1e3)) ** 2 / 1e-1 + s / (2 * np.pi * 1e3) * 0.01) / (1 + s / (2 * np.pi * 1e3)) ** 2
+    gain = two_pole(frequency) * np.abs(notch) / np.max(np.abs(notch))
+    ugf, _ = loop_margin(frequency, gain)
+    assert ugf > 1e5
+
+
+def test_loop_margin_refuses_positive_feedback_and_low_gain():
+    frequency = np.logspace(0, 9, 100)
+    with pytest.raises(MeasureError, match="positive feedback"):
+        loop_margin(frequency, -two_pole(frequency))
+    with pytest.raises(MeasureError, match="not above 1"):
+        loop_margin(frequency, two_pole(frequency) * 1e-6)
+
+
+def test_tian_matches_ideal_loop():
+    frequency = np.logspace(1, 8, 50)
+    amplifier = two_pole(frequency)
+    output_resistance, load = 1e3, 1 / (2j * np.pi * frequency * 1e-12) + 5e3
+    true_gain = amplifier * load / (load + output_resistance)
+
+    # voltage run: b = a + 1, the driver is -A v_b behind its output resistance
+    v_b = 1 / (1 + amplifier + output_resistance / load)
+    v_a = v_b - 1
+    # current run: one unit into the joined node, split between driver and load
+    node = 1 / ((1 + amplifier) / output_resistance + 1 / load)
+    i_a, i_b = node * (1 + amplifier) / output_resistance, node / load
+
+    gain = tian_loop_gain((v_a, v_b), (i_a, i_b))
+    assert np.allclose(gain, true_gain, rtol=1e-9)
+    assert not np.allclose(-v_a / v_b, true_gain, rtol=1e-3)
+
+
+# FILES
+def test_read_table_and_blocks(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a) v(b)\n 0 1 2\n 1 3 4\n")
+    table = read_table(path, ["time", "V(b)"])
+    assert list(table["V(b)"]) == [2, 4]
+    with pytest.raises(MeasureError, match="no column"):
+        read_table(path, ["v(c)"])
+
+    path.write_text(" frequency x\n 1 2\n 2 3\n frequency x\n 1 5\n")
+    blocks = read_blocks(path)
+    assert [list(block["x"]) for block in blocks] == [[2, 3], [5]]
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n", " time v(a)\n 0 1\n 1 x\n", " time v(a)\n 0 1 2\n",
+                                  " time v(a)\n 0 nan\n"])
+def test_broken_files_fail(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_table(path, ["time", "v(a)"])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "none.txt", ["time"])
+    with pytest.raises(MeasureError):
+        read_blocks(tmp_path / "none.txt")
