@@ -19,8 +19,11 @@ PROBE = {0: "v(xline.n4)", 1: "v(xline.col15)", 4: "v(xline.col14)", 16: "v(xlin
 
 
 def events(wave, vdd):
-    """Time, kind, direction and column count of every step and line change."""
+    """Time, kind, direction and column count of every step and line change after power-up."""
     time, tap = wave["time"], wave["v(tap)"]
+    powered = crossings(time, wave["v(vdd)"], 0.99 * vdd)
+    if len(powered) == 0:
+        raise MeasureError("the supply never reaches 99 % of its level")
     found = []
     for rising in (True, False):
         for t in crossings(time, tap, vdd / 2, rising):
@@ -30,7 +33,7 @@ def events(wave, vdd):
         if found and any(kind == "line" and abs(t - other) < 100e-9 for other, kind, _ in found):
             continue
         found.append((t, "line", 0))
-    found.sort()
+    found = sorted(event for event in found if event[0] > powered[0])
 
     described = []
     for t, kind, sign in found:
@@ -48,7 +51,7 @@ def events(wave, vdd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["time", "v(tap)", *GROUPS, *sorted(set(PROBE.values())), "a2_source", "a2_sink"]
+    names = ["time", "v(vdd)", "v(tap)", *GROUPS, *sorted(set(PROBE.values())), "a2_source", "a2_sink"]
     wave = read_table(folder / "settle.txt", names)
 
     found = events(wave, vdd)

@@ -11,6 +11,7 @@ VSSB vssb 0 0
 * GAMMA TAP
 VTAP tap 0 0.3
 RTAP tap vin 20k
+CTAP vin 0 1p   $ estimate of the tap's wiring to the resistor string
 
 * TRIM CODE 16
 VT1 trimhi 0 {vdd}

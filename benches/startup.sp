@@ -17,6 +17,7 @@ VSSB vssb 0 0
 * A divider of VDD at 0.7 VDD with 20 kohm of source resistance.
 RTOP vdd vin 28.57k
 RBOT vin 0 66.67k
+CTAP vin 0 1p   $ estimate of the tap's wiring to the resistor string
 
 * TRIM CODE 16, PINS FOLLOW VDD
 RT0 t0 0 10k

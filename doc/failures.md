@@ -15,3 +15,61 @@ three recorded attempts stay in signoff/pending with their best figure.
   `{vdd}` inside `.control` reaches ngspice as a bare word, and vectors named like nodes shadow
   them. The block testbenches unroll their loops, read the supply through `.csparam` and use
   distinct vector names.
+
+## Main amplifier
+
+- **Output quiescent current rose from 23 to 110 uA with VIN.** DIBL in the NMOS output
+  device at L = 0.5 um, and the summing branch current dropped in the NMOS input region.
+  The device went to L = 1 um, and the NMOS pair's current is added back at the upper folding
+  nodes.
+- **gm 18 % high in the NMOS region with a 7/8 tail.** The mirror's Vds error. The tail is
+  7/9 of the PMOS tail with L = 6 um.
+- **Slew rate of 0.6 to 0.7 V/us without help,** as the design review predicted. The slew
+  boost was added.
+- **Boost held off for about 1 us.** Large weak-inversion reference mirrors decay slowly.
+  Small mirror devices now.
+- **Boost held off during the rising step** by the tail ramp coupling through the sense
+  drains' junctions (about 8 nA, times 16 in the reference mirror). The ratio went down to 8.
+- **Boost stayed on after the input crossed,** because nothing turned the nodes fed from the
+  other pair off. Each boost node now gets both pairs' comparisons.
+- **34 mA of shoot-through on the falling step.** The boost drove one output gate only and
+  the Miller capacitor dragged the other. Each boost output drives both gates now.
+- **Output pinned at the rail by a 150 uA boost** from the tail discharge on the falling
+  step. Limiters hold the boost near 50 uA.
+
+## Booster
+
+- **Phase margin of 28 degrees at 1.5 mA.** The weak-inversion sensors had too much gain.
+  Sensors are W/L = 5 (10/2 um) and the Miller capacitors 5 pF.
+- **Idle half turned on by its own Miller current,** about 200 uA the wrong way. Idle clamps
+  and cross clamps hold the idle half's gate at its rail.
+- **60 uA of crowbar current in inverter-driven clamps.** Replaced by current-starved clamp
+  nodes.
+- **A2 shut off at 250 mV of input** after a replica gate sat clamped at a rail and was
+  lifted by its capacitor. A spare replica unit now pulls the gate back.
+- **Phase margin of 26 degrees without the capacitors on the INN-following gates.** The
+  capacitors were restored alongside the boost.
+- **A 1:500 output mirror was unstable,** and a turn-off detector gave near-zero margin at
+  10 uA. Both were dropped for a 1:100 mirror.
+
+## Testbenches and integration
+
+- **Opposite-half charge of 4 to 27 pC at every step.** The first figure integrated A2's
+  output current of the wrong sign, which counts the Miller capacitors' displacement current
+  (5 pF times the step). The settle testbench now integrates the drain current of A2's idle
+  output device, which reads about 1e-4 pC.
+- **DC operating point of the whole buffer fails at VIN = VDD-0.3 V,** and needs 1,500
+  gmin-stepping iterations at 0.3 V. The transient testbenches now start powered down with a
+  5 us supply ramp, so none depends on a DC operating point.
+- **Transient stopped with "timestep too small" at node vin** at ss_3v6_m40 and ss_3v0_m40.
+  The tap node had only the input pairs' gates and 20 kohm. The testbenches now model 1 pF of
+  tap wiring, a conservative estimate for a resistor-string tap, and the run completes.
+- **A supply-ramp SEL edge counted as a settle event.** The settle figures now take events
+  only after VDD is up.
+- **Interactive ngspice commands are case-sensitive.** `dc VTAP` found no source in pipe
+  mode, while batch decks are lower-cased. The trim testbench uses lower-case names.
+- **A single 2.7 V DC step of the tap did not converge** in the trim testbench. The readings
+  now come from the ends of a 0.1 V sweep.
+- **Stability testbench at 24 s a case.** Each `alterparam` and `reset` re-read the kit's
+  model files. The testbench now changes its sources with `alter`, and each case costs two
+  operating points.
