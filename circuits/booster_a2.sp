@@ -109,4 +109,12 @@ XMCN GN YN VSSB VSSB sg13_hv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd
 XMKP GP BP VDDB VDDB sg13_hv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMKN GN IBA VSSB VSSB sg13_hv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 
+* WIRING
+* estimate, for the routing of the replica boost nodes. Without it this nA-level loop has
+* no pole of its own, and a 10 ms supply ramp stalls ngspice near 0.6 to 0.8 V.
+CWZA1 ZA1 VSSB 30f
+CWZB1 ZB1 VSSB 30f
+CWZA3 ZA3 VSSB 30f
+CWZB3 ZB3 VSSB 30f
+
 .ends booster_a2

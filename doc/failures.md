@@ -49,6 +49,12 @@ three recorded attempts stay in signoff/pending with their best figure.
   lifted by its capacitor. A spare replica unit now pulls the gate back.
 - **Phase margin of 26 degrees without the capacitors on the INN-following gates.** The
   capacitors were restored alongside the boost.
+- **A 10 ms supply ramp stopped ngspice with "timestep too small"** near 0.6 to 0.8 V of
+  supply, at ss_3v0_m40 and ff_3v6_105. The replica-boost loops (ZA and ZB nodes) had no
+  capacitance of their own. Removing the replica boost or the idle clamps let the run pass,
+  which located it. 30 fF of estimated routing on the four replica-boost nodes fixes it.
+  The same 30 fF on the idle-clamp nodes (YP, YN) also fixed it but delayed the source half's
+  release enough to stretch the rising 16-column step to 8.04 us at tt, so they stay bare.
 - **A 1:500 output mirror was unstable,** and a turn-off detector gave near-zero margin at
   10 uA. Both were dropped for a 1:100 mirror.
 
