@@ -53,6 +53,8 @@ XLINE out s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vdd 0 column_lin
 
 .control
 set num_threads=1
+* A failed operating point leaves the previous plot current. The run stops there, since
+* every later case would cost minutes and the run is void anyway.
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -85,7 +87,12 @@ foreach level 1 2 3
     end
     alter @VBREAKA[acmag]=1
     alter @IBREAKA[acmag]=0
+    set before = "$curplot"
     ac dec 20 10 1g
+    if $curplot eq $before
+      echo "stability: no operating point at level $level, $columns columns"
+      quit
+    end
     let loop = 1 + 0*real(frequency)
     let case_level = $level + 0*real(frequency)
     let case_ncol = $columns + 0*real(frequency)
@@ -97,7 +104,12 @@ foreach level 1 2 3
     wrdata stability_voltage.txt loop case_level case_ncol case_iload va_re va_im vb_re vb_im
     alter @VBREAKA[acmag]=0
     alter @IBREAKA[acmag]=1
+    set before = "$curplot"
     ac dec 20 10 1g
+    if $curplot eq $before
+      echo "stability: no operating point at level $level, $columns columns"
+      quit
+    end
     let ib_re = -real(i(VBREAKA))
     let ib_im = -imag(i(VBREAKA))
     wrdata stability_current.txt ib_re ib_im
@@ -133,7 +145,12 @@ foreach target 10u -10u 100u -100u 1.5m -1.5m
       set carried = "$&carried"
       alter @VBREAKB[acmag]=1
       alter @IBREAKB[acmag]=0
-      ac dec 20 10 1g
+      set before = "$curplot"
+    ac dec 20 10 1g
+    if $curplot eq $before
+      echo "stability: no operating point at level $level, $columns columns"
+      quit
+    end
       let loop = 2 + 0*real(frequency)
       let case_level = 2 + 0*real(frequency)
       let case_ncol = $columns + 0*real(frequency)
@@ -145,7 +162,12 @@ foreach target 10u -10u 100u -100u 1.5m -1.5m
       wrdata stability_voltage.txt loop case_level case_ncol case_iload va_re va_im vb_re vb_im
       alter @VBREAKB[acmag]=0
       alter @IBREAKB[acmag]=1
-      ac dec 20 10 1g
+      set before = "$curplot"
+    ac dec 20 10 1g
+    if $curplot eq $before
+      echo "stability: no operating point at level $level, $columns columns"
+      quit
+    end
       let ib_re = -real(i(VBREAKB))
       let ib_im = -imag(i(VBREAKB))
       wrdata stability_current.txt ib_re ib_im

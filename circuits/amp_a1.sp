@@ -5,8 +5,11 @@ XMBP IBP IBP VDD VDD sg13_hv_pmos w=4u l=4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8
 XMBN IBN IBN VSS VSS sg13_hv_nmos w=4u l=4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; 1 uA in, 0.5 uA a finger
 
 * cascode gates, Vcp doubles as the current-switch gate
-XMCPS VCP IBN VSS VSS sg13_hv_nmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMCP VCP VCP VDD VDD sg13_hv_pmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; long and narrow for VDD-1 V
+* Vcp must stay stiff. If it sags, as it does while the operating point search loads every node,
+* the switch hands the tail to the NMOS pair at a low input, and a false state with the output
+* stuck low appears that the search cannot leave.
+XMCPS VCP IBN VSS VSS sg13_hv_nmos w=8u l=4u ng=4 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; 2 uA, for a stiff Vcp
+XMCP VCP VCP VDD VDD sg13_hv_pmos w=4u l=4u ng=2 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; long for VDD-1 V, wide for 2 uA
 XMCNF VCN IBP VDD VDD sg13_hv_pmos w=2u l=4u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMCN VCN VCN VSS VSS sg13_hv_nmos w=1u l=4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; long and narrow for 0.8 V
 

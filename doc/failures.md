@@ -37,6 +37,15 @@ three recorded attempts stay in signoff/pending with their best figure.
 - **Output pinned at the rail by a 150 uA boost** from the tail discharge on the falling
   step. Limiters hold the boost near 50 uA.
 
+- **Whole-buffer operating point stalls on false states.** Under gmin stepping the 1 uA bias
+  nodes collapse, VCP sags to 0.7 to 0.9 V and the current switch hands the tail to the NMOS
+  pair with the input near 2 V, a false branch on which the loop gain changes sign. The VCP
+  branch now carries 2 uA through a four times stiffer diode (A1 supply 34.7 to 36.3 uA at tt).
+  Keepers of 5 to 10 nA on the diodes that an idle pair leaves without current made A1 alone
+  converge at every corner, but cut the rising slew rate to 1.9 V/us through the boost's
+  1:1000 gain, so they were taken out again. The whole buffer still fails its operating point
+  in some cases (see signoff/pending).
+
 ## Booster
 
 - **Phase margin of 28 degrees at 1.5 mA.** The weak-inversion sensors had too much gain.
