@@ -43,21 +43,6 @@ XCG2 VG2 INP cap_cmim w=36.5u l=36.5u
 XCG3 VG3 INN cap_cmim w=36.5u l=36.5u
 XCG4 VG4 INP cap_cmim w=36.5u l=36.5u
 
-* REPLICA BOOST
-* A replica gate that a capacitor has left on the wrong side of its level, as after
-* sitting clamped at a rail, would come back at 10 nA alone. A spare unit of the
-* replica watches it and, once its current falls to half, pulls the gate back hard.
-XMA1 ZA1 VG1 INN VDDB sg13_hv_pmos w=10u l=2u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ replica unit
-XMAD1 ZA1 ZA1 VSSB VSSB sg13_hv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMAM1 ZB1 ZA1 VSSB VSSB sg13_hv_nmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ x6 against 10 nA
-XMAS1 ZB1 BP VDDB VDDB sg13_hv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMBS1 VG1 ZB1 VSSB VSSB sg13_hv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
-XMA3 ZA3 VG3 INN VSSB sg13_hv_nmos w=10u l=2u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u $ replica unit
-XMAD3 ZA3 ZA3 VDDB VDDB sg13_hv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMAM3 ZB3 ZA3 VDDB VDDB sg13_hv_pmos w=24u l=0.5u ng=2 as=6.96p ad=6.96p ps=49.16u pd=49.16u $ x6 against 10 nA
-XMAS3 ZB3 IBA VSSB VSSB sg13_hv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-XMBS3 VG3 ZB3 VDDB VDDB sg13_hv_pmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-
 * SOURCE HALF
 XMD1 D1 D1 VSSB VSSB sg13_hv_nmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 XMN1 GP D1 VSSB VSSB sg13_hv_nmos w=10u l=0.5u ng=2 as=2.9p ad=2.9p ps=21.16u pd=21.16u $ x5
@@ -108,13 +93,5 @@ XMCN GN YN VSSB VSSB sg13_hv_nmos w=4u l=0.5u ng=1 as=1.16p ad=1.16p ps=8.58u pd
 * clamp no longer kicks the line through the Miller capacitor when it closes.
 XMKP GP BP VDDB VDDB sg13_hv_pmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
 XMKN GN IBA VSSB VSSB sg13_hv_nmos w=4u l=4u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
-
-* WIRING
-* estimate, for the routing of the replica boost nodes. Without it this nA-level loop has
-* no pole of its own, and a 10 ms supply ramp stalls ngspice near 0.6 to 0.8 V.
-CWZA1 ZA1 VSSB 30f
-CWZB1 ZB1 VSSB 30f
-CWZA3 ZA3 VSSB 30f
-CWZB3 ZB3 VSSB 30f
 
 .ends booster_a2

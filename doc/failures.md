@@ -58,12 +58,17 @@ three recorded attempts stay in signoff/pending with their best figure.
   lifted by its capacitor. A spare replica unit now pulls the gate back.
 - **Phase margin of 26 degrees without the capacitors on the INN-following gates.** The
   capacitors were restored alongside the boost.
-- **A 10 ms supply ramp stopped ngspice with "timestep too small"** near 0.6 to 0.8 V of
-  supply, at ss_3v0_m40 and ff_3v6_105. The replica-boost loops (ZA and ZB nodes) had no
-  capacitance of their own. Removing the replica boost or the idle clamps let the run pass,
-  which located it. 30 fF of estimated routing on the four replica-boost nodes fixes it.
-  The same 30 fF on the idle-clamp nodes (YP, YN) also fixed it but delayed the source half's
-  release enough to stretch the rising 16-column step to 8.04 us at tt, so they stay bare.
+- **Runs stopped with "timestep too small" at node vin, or lost their operating point,**
+  in ways that moved with every small change: the 10 ms supply ramp at ss_3v0_m40 and
+  ff_3v6_105, the 10 us ramp at tt once 30 fF were added to A2, and the static sweep at tt
+  after A1's VCP change. Removing A2's replica boost (a spare replica unit whose x6 mirror
+  drove a 2 um pull-down on the replica gate) cleared every one of these cases, while
+  removing the cross clamps, the gate capacitors or A1's slew boost cleared none. The replica
+  boost was a high-gain loop with no pole of its own that switched the replica gate like a
+  relay, so it was taken out. The cost is settling: the rising full-scale step into 16
+  columns went from 4.9 to 7.5 us at tt, since a replica gate left at a rail by a large step
+  now returns at its own 10 nA. A current-limited pull (a linear loop with a defined pole)
+  is the planned way back to the faster figure.
 - **A 1:500 output mirror was unstable,** and a turn-off detector gave near-zero margin at
   10 uA. Both were dropped for a 1:100 mirror.
 
