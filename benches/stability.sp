@@ -120,8 +120,9 @@ end
 * A2 LOOP
 * At 0, 1, 2, 4, 8 and 16 columns, A2 is kept conducting by a bench current. A second operating
 * point corrects the bench current so that A2 itself carries the target, because the dead zone
-* lets A1 carry the first few microamperes through Rz.
-alter VTAP dc=$&level2
+* lets A1 carry the first few microamperes through Rz. The tap sits at VDD-0.3 V, because at
+* the switch point the operating point with a load current does not converge in ngspice.
+alter VTAP dc=$&level3
 foreach target 10u -10u 100u -100u 1.5m -1.5m
   foreach select VSEL15 VSEL14 VSEL13 VSEL12 VSEL11 VSEL10 VSEL9 VSEL8 VSEL7 VSEL6 VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
     alter $select dc=0
@@ -152,7 +153,7 @@ foreach target 10u -10u 100u -100u 1.5m -1.5m
       quit
     end
       let loop = 2 + 0*real(frequency)
-      let case_level = 2 + 0*real(frequency)
+      let case_level = 3 + 0*real(frequency)
       let case_ncol = $columns + 0*real(frequency)
       let case_iload = $carried + 0*real(frequency)
       let va_re = real(v(a2out))
