@@ -23,14 +23,15 @@ testbench and corner.
      - A1 has a slew boost that adds tail current only beyond about 80 mV of input, so it is
        off at balance. The settle testbench runs in CI at every corner, ss_3v6_m40 included.
        The model that takes min(SR_A1, I_A2/C_L) is not built yet.
-     - settle at all five corners (settle_time, function_typical)
+     - settle at all five corners (function_typical met at 7.55 us; settle_time open, the
+       rising 16-column step does not settle in 14 us at ss_3v0_m40 and ss_3v6_m40)
    * - DR-2
      - Breaking A2's loop at its sense input leaves a second, positive loop closed through Rz
        and A1OUT, and reads a good margin on a ringing buffer.
      - serious
      - A2's output drains have their own port A2OUT in ilmrefbuffer_open. The stability
        testbench breaks A2's loop there by Tian's method, so every A2 loop passes the break.
-     - stability: booster_pm_deg
+     - stability: booster_pm_deg (open: the testbench does not complete yet)
    * - DR-3
      - At 0 and 1 column A2 fires on a small step and overshoots past the opposite threshold,
        so that the other half wakes and a limit cycle follows.
@@ -40,20 +41,21 @@ testbench and corner.
        settle testbench runs 0, 1, 4 and 16 columns and reads the drain current of A2's idle
        output device after every event (opposite_charge_pc, limit 1 pC). The idle testbench
        turns SEL off to leave 0 columns.
-     - settle (booster_opposite_charge), stability (booster_pm_deg at 0 to 16 columns), idle
+     - settle (booster_opposite_charge, 0.12 pC worst), idle; stability (booster_pm_deg at 0
+       to 16 columns) is open, the testbench does not complete yet
    * - DR-4
      - The trimmed offset over 30 seeds passes at the median but not at 3 sigma.
      - moderate
      - Input pairs of 200 um2 (NMOS) and 100 um2 (PMOS) per device. The trim testbench runs
        the production routine on 30 seeds.
-     - trim: trimmed_mv, held_mv, range_margin_mv
+     - trim: trimmed_mv, held_mv, range_margin_mv (open: no seed completes yet)
    * - DR-5
      - Unequal slope factors give the NMOS pair more gm than the PMOS pair, which costs phase
        margin at the top of the range and shrinks the trim step there.
      - moderate
      - The NMOS tail is 7/9 of the PMOS tail (the measured n_N/n_P). The stability testbench
        runs A1's loop at 0.3 V, at the current-switch point and at VDD-0.3 V.
-     - stability: pm_deg at three levels
+     - stability: pm_deg at three levels (open: the testbench does not complete yet)
    * - DR-6
      - A signed start-up time reads negative, and a zero-current state after a dip or a
        start-up branch that stays on is never shown.

@@ -25,7 +25,37 @@ VIN ──►(+) A1 ──────────┬─────────
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet), from one `signoff run
+signoff/ilmrefbuffer.toml` in a clean clone at the commit that added doc/ci_time.md, over the
+five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and -40 C, 3.0 V and
+105 C; ff at 3.6 V and 105 C) and 30 fixed mismatch seeds where a row asks for them.
+
+| row | limit | figure | status |
+|---|---|---|---|
+| function_typical, settling at tt, 16 events from 0 to 16 columns | 8 us | 7.55 us | met |
+| settle_time, the same at every corner | 8 us | not settled within 14 us at ss_3v0_m40 and ss_3v6_m40 (rising step, 16 columns); 7.92 us at ss_3v0_105 | open |
+| settle_time_stretch | 5 us | 7.55 us at tt | stretch, missed |
+| phase_margin, A1's loop | 50 deg | no valid figure (testbench fault, see below) | open |
+| booster_phase_margin, A2's loop | 50 deg | no valid figure (testbench fault) | open |
+| bias_startup | 20 us | 8.40 us worst of tt, ss_3v6_m40, ss_3v0_105; the 10 ms ramp stops in ngspice at ss_3v0_m40 and ff_3v6_105 | open |
+| static_error | 1.5 mV | 0.099 mV worst of four corners; the operating point fails at ss_3v0_m40 | open |
+| trimmed_offset, held_offset, trim_range | 3 mV, 5 mV, 0 mV | not measured, an operating point fails in every seed | open |
+| quiescent_current, tt | 60 uA | 49.3 uA | met |
+| booster_idle_current, every corner | 0.5 uA | 0.223 uA (ff_3v6_105) | met |
+| booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.235 uA (ff_3v6_105) | met |
+| booster_opposite_charge (project row) | 1 pC | 0.119 pC (ff_3v6_105) | met |
+| startup_branch_current (project row) | 0.1 uA | 2.2e-07 uA where the testbench completes | open |
+| model_agreement | 15 % | the model is not built yet | open |
+
+The planted fault (A2's built-in offset reversed) is caught by booster_idle_current at
+21.6 uA. The run ends `SIGNOFF OPEN` once every open row is listed in signoff/pending. Only
+`SIGNOFF PASS` is signed off, and this design is not.
+
+The whole buffer does its job at the typical corner. What holds the other rows open is mostly
+ngspice failing to find the buffer's DC operating point from scratch (the static, trim and
+stability testbenches) and the slower rising 16-column step since A2's replica boost was taken
+out. The stability testbench also has a fault of its own: its column counter never advances,
+so each case it ran was at 0 columns. doc/failures.md has the details.
 
 ## Blocks
 

@@ -93,3 +93,15 @@ three recorded attempts stay in signoff/pending with their best figure.
 - **Stability testbench at 24 s a case.** Each `alterparam` and `reset` re-read the kit's
   model files. The testbench now changes its sources with `alter`, and each case costs two
   operating points.
+- **Stability testbench column counter never advanced.** Its loop tested the select name
+  with `if $select ne none`, which ngspice reads as a comparison of two vectors that do not
+  exist, so no column was ever switched on and every case ran at 0 columns. A2's cases also
+  ran at 0 columns, where the two-point current correction left A2 at 3 uA instead of 10 uA.
+  The fix (a spare first source and numeric counters) is not made yet, so the testbench in
+  CI is still the faulty one and both stability rows stay open.
+- **Stability runs reach signoff's 30 minute limit.** Each case costs two to six operating
+  points of 2 to 10 s, and a failed one about 2 minutes before ngspice gives up.
+- **Trim testbench stops in every seed.** Each code's DC sweep starts its operating point
+  from scratch, and one of the 32 fails in every seed. Walking the supply and the tap along
+  one DC path (so that no point starts from scratch) was tried and was too slow, because
+  ngspice still fell back to gmin stepping at points of that path.
