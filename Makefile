@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SYSTEM_BENCHES := settle stability static idle startup trim
 BLOCK_BENCHES := a1_loop a1_dc a1_slew a2_step a2_idle a2_loop bias_gen bias_startup trim_dac column_switch
 
-.PHONY: all test unit signoff pending cases $(SYSTEM_BENCHES) $(BLOCK_BENCHES)
+.PHONY: all test unit signoff pending cases layout $(SYSTEM_BENCHES) $(BLOCK_BENCHES)
 
 all: $(SYSTEM_BENCHES)
 
@@ -33,5 +33,21 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# the corners that CI does not run, and trim codes 0 and 31; results go to build/crossings/
+crossings: $(READY)
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner 2>&1 | tee build/crossings/$$corner.txt; \
+	done
+	for code in 0 31; do \
+	  signoff sim $(CONFIG) static stability --corner tt --samples 0 --at trim_code=$$code \
+	    --out build/crossings/code$$code 2>&1 | tee build/crossings/code$$code.txt; \
+	done
+
 cases: $(READY)
 	python tests/cases/make_trim_cases.py
+
+# the drawn core, build/layout/buffer_core.gds, from the circuit files as they stand
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/buffer_core.py

@@ -65,4 +65,24 @@ CC12 COL12 VSS 30p
 CC13 COL13 VSS 30p
 CC14 COL14 VSS 30p
 CC15 COL15 VSS 30p
+
+* DC RETURNS
+* A column whose switch is off is otherwise defined only by leakage, which leaves DC and AC
+* analyses without a unique operating point. The DAC gives the real line such a path.
+RC0 COL0 VSS 1G
+RC1 COL1 VSS 1G
+RC2 COL2 VSS 1G
+RC3 COL3 VSS 1G
+RC4 COL4 VSS 1G
+RC5 COL5 VSS 1G
+RC6 COL6 VSS 1G
+RC7 COL7 VSS 1G
+RC8 COL8 VSS 1G
+RC9 COL9 VSS 1G
+RC10 COL10 VSS 1G
+RC11 COL11 VSS 1G
+RC12 COL12 VSS 1G
+RC13 COL13 VSS 1G
+RC14 COL14 VSS 1G
+RC15 COL15 VSS 1G
 .ends column_line

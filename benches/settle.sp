@@ -50,22 +50,22 @@ VSEL11 s11 0 pwl(0 0 5u {vdd} {start+0.5u} {vdd} {start+0.5u+edge} 0
 + {start+242u} 0 {start+242u+edge} {vdd})
 
 * BUFFER
-XDUT vin out t0 t1 t2 t3 t4 vdd vddb 0 vssb ilmrefbuffer
+* A2OUT reaches OUT through an ammeter, so that A2's current is read at its port.
+XDUT vin a1out a1out a2out out t0 t1 t2 t3 t4 vdd vddb 0 vssb ilmrefbuffer_open
+VA2 a2out out 0
 
 * LINE
 XLINE out s11 s11 s11 s11 s11 s11 s11 s11 s11 s11 s11 s4 s4 s4 s4 s1 vdd 0 column_line
 
-* Drain currents of A2's two output devices, to see whether the idle half conducts.
-.save v(vdd) v(tap) v(s1) v(s4) v(s11) v(xline.n4) v(xline.col14) v(xline.col15) @n.xdut.xopen.xcore.xa2.xmpo.nsg13_hv_pmos[ids] @n.xdut.xopen.xcore.xa2.xmno.nsg13_hv_nmos[ids]
+.save v(vdd) v(tap) v(s1) v(s4) v(s11) v(out) v(xline.n4) v(xline.col14) v(xline.col15) i(va2)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10n 273u 0 50n
-let a2_source = @n.xdut.xopen.xcore.xa2.xmpo.nsg13_hv_pmos[ids]
-let a2_sink = @n.xdut.xopen.xcore.xa2.xmno.nsg13_hv_nmos[ids]
-linearize v(vdd) v(tap) v(s1) v(s4) v(s11) v(xline.n4) v(xline.col14) v(xline.col15) a2_source a2_sink
-wrdata settle.txt v(vdd) v(tap) v(s1) v(s4) v(s11) v(xline.n4) v(xline.col14) v(xline.col15) a2_source a2_sink
+let a2_current = i(va2)
+linearize v(vdd) v(tap) v(s1) v(s4) v(s11) v(out) v(xline.n4) v(xline.col14) v(xline.col15) a2_current
+wrdata settle.txt v(vdd) v(tap) v(s1) v(s4) v(s11) v(out) v(xline.n4) v(xline.col14) v(xline.col15) a2_current
 .endc
 .end

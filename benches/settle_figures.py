@@ -1,4 +1,5 @@
-"""Settling time of each event in the settle testbench, and the charge of A2's idle half."""
+"""Settling time of each event in the settle testbench, the charge that A2 conducts against it,
+and the overshoot of the 0-column steps."""
 
 import csv
 import os
@@ -8,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ilmrefbuffer.measure import (MeasureError, crossings, opposite_charge, read_table,  # noqa: E402
-                                  settle_time, value_at)
+from ilmrefbuffer.measure import (MeasureError, crossings, opposite_charge, overshoot,  # noqa: E402
+                                  read_table, settle_time, value_at)
 
 EVENTS = 16
 SPAN = 14e-6
@@ -51,7 +52,7 @@ def events(wave, vdd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["time", "v(vdd)", "v(tap)", *GROUPS, *sorted(set(PROBE.values())), "a2_source", "a2_sink"]
+    names = ["time", "v(vdd)", "v(tap)", "v(out)", *GROUPS, *sorted(set(PROBE.values())), "a2_current"]
     wave = read_table(folder / "settle.txt", names)
 
     found = events(wave, vdd)
@@ -62,17 +63,21 @@ def main():
     for t, kind, sign, columns, probe in found:
         target = value_at(wave["time"], wave["v(tap)"], t + SPAN)
         settle = settle_time(wave["time"], wave[probe], t, span=SPAN, target=target, target_band=TARGET_BAND)
-        charge = opposite_charge(wave["time"], wave["a2_source"], wave["a2_sink"], t, t + SPAN, sign)
-        rows.append((t * 1e6, kind, sign, columns, settle * 1e6, charge * 1e12))
+        charge = opposite_charge(wave["time"], wave["a2_current"], wave["v(out)"], target, t, t + SPAN, sign)
+        rise = overshoot(wave["time"], wave[probe], t, t + SPAN, target, sign)
+        rows.append((t * 1e6, kind, sign, columns, settle * 1e6, charge * 1e12, rise * 1e3))
 
     with open(folder / "settle_events.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["event_us", "kind", "direction", "columns", "settle_us", "opposite_charge_pc"])
+        writer.writerow(["event_us", "kind", "direction", "columns", "settle_us", "opposite_charge_pc", "overshoot_mv"])
         writer.writerows(rows)
     for row in rows:
         print(f"settle_us = {row[4]:.6g}")
     for row in rows:
         print(f"opposite_charge_pc = {abs(row[5]):.6g}")
+    for row in rows:
+        if row[1] == "step" and row[3] == 0:
+            print(f"overshoot_mv = {row[6]:.6g}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,9 @@
 
 All 32 codes are read at 0.3 V and VDD - 0.3 V, the routine picks a code, and the input
 range is swept at code 16 and at the chosen code, at 27 C and over supply and temperature.
+Every reading lies on one walk of the supply, the tap and the code, which a swept bench
+source drives through behavioural tables, so that each point starts from the last and only
+the first point of each temperature starts from scratch.
 """
 
 import os
@@ -14,56 +17,156 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ilmrefbuffer.measure import MeasureError, read_table  # noqa: E402
 from ilmrefbuffer.ngspice import Session, SimulationError  # noqa: E402
-from ilmrefbuffer.trim import CODES, LEVELS, TrimError, trim  # noqa: E402
+from ilmrefbuffer.trim import CODES, LEVELS, MID_CODE, TrimError, trim  # noqa: E402
 
 SUPPLIES = (3.0, 3.3, 3.6)
 TEMPERATURES = (-40.0, 27.0, 105.0)
 TRIM_LEVEL = 0.3  # readings at this far from each rail
 RANGE_EDGE = 0.2
 STEP = 0.05
-READING_STEP = 0.1  # the sweep walks between the two readings, since one 2.7 V jump may not converge
+MOVE_STEP = 0.1  # tap and supply moves between readings
+CHOSEN = -1  # code placeholder, replaced by the bench source vchosen
+
+
+class Walk:
+    """Points of (supply, tap, code) with a tag on each point that is read."""
+
+    def __init__(self, vdd, tap, code):
+        self.points = [(vdd, tap, code, None)]
+
+    @property
+    def last(self):
+        return self.points[-1]
+
+    def move(self, vdd=None, tap=None, code=None, tag=None, step=MOVE_STEP):
+        """Go to a new supply or tap in steps no larger than step; tag the last point."""
+        v0, t0, c0, _ = self.last
+        v1 = v0 if vdd is None else vdd
+        t1 = t0 if tap is None else tap
+        c1 = c0 if code is None else code
+        count = max(1, int(np.ceil(max(abs(v1 - v0), abs(t1 - t0)) / step - 1e-9)))
+        for k in range(1, count + 1):
+            fraction = k / count
+            self.points.append((v0 + (v1 - v0) * fraction, t0 + (t1 - t0) * fraction, c1,
+                                tag if k == count else None))
+
+    def code_walk(self, codes, tag):
+        """Step the code through codes, tagging each point with (tag, code)."""
+        vdd, tap, _, _ = self.last
+        for code in codes:
+            self.points.append((vdd, tap, code, (tag, code)))
+
+    def range(self, vdd, upward, tag):
+        """Sweep the tap over the input range at vdd, tagging each point with (tag, vdd)."""
+        taps = np.arange(RANGE_EDGE, vdd - RANGE_EDGE + STEP / 2, STEP)
+        taps = taps if upward else taps[::-1]
+        self.move(tap=taps[0])
+        vdd_now, _, code, _ = self.last
+        self.points[-1] = (vdd_now, taps[0], code, (tag, vdd))
+        for tap in taps[1:]:
+            self.points.append((vdd, float(tap), code, (tag, vdd)))
+
+
+def plan(nominal):
+    """The walks: readings, the 27 C ranges, and the ranges held at another temperature."""
+    readings = Walk(nominal, TRIM_LEVEL, 0)
+    readings.points[0] = (nominal, TRIM_LEVEL, 0, ("low", 0))
+    readings.code_walk(range(1, CODES), "low")
+    readings.move(tap=nominal - TRIM_LEVEL)
+    readings.code_walk(range(CODES - 1, -1, -1), "high")
+
+    typical = Walk(nominal, RANGE_EDGE, MID_CODE)
+    typical.range(nominal, True, "untrimmed")
+    typical.move(code=CHOSEN)
+    typical.range(nominal, False, "held")
+    for vdd in SUPPLIES:
+        if vdd != nominal:
+            typical.move(vdd=vdd)
+            typical.range(vdd, True, "held")
+            typical.move(tap=RANGE_EDGE)
+
+    held = Walk(SUPPLIES[0], RANGE_EDGE, CHOSEN)
+    for index, vdd in enumerate(SUPPLIES):
+        held.move(vdd=vdd)
+        held.range(vdd, index % 2 == 0, "held")
+    return readings, typical, held
+
+
+def sources(walks):
+    """Bench sources for the walks, laid end to end on one swept source.
+
+    Supply and tap are each a plain source at the walk's first value in series with a
+    behavioural step from there, so that ngspice's source stepping still ramps every
+    supply when it solves a walk's first point from scratch.
+    """
+    index = np.arange(sum(len(walk.points) for walk in walks))
+
+    def table(values):
+        pairs = [f"{k}, {value:.6g}" for k, value in zip(index, values)]
+        rows = [", ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+        return ",\n+ ".join(rows)
+
+    supply, tap, fixed, chosen = [], [], [], []
+    for walk in walks:
+        vdd0, tap0 = walk.points[0][:2]
+        for vdd, level, code, _ in walk.points:
+            supply.append(vdd - vdd0)
+            tap.append(level - tap0)
+            fixed.append(0 if code == CHOSEN else code)
+            chosen.append(1 if code == CHOSEN else 0)
+    vdd0, tap0 = walks[0].points[0][:2]
+    return (
+        "* WALK\n"
+        "VWALK walk 0 0\n"
+        "VCHOSEN chosen 0 0\n"
+        f"VDD vdd supply_step {vdd0:.6g}\n"
+        f"BVDD supply_step 0 v=pwl(v(walk),\n+ {table(supply)})\n"
+        "BVDDB vddb 0 v=v(vdd)\n"
+        "VSSB vssb 0 0\n"
+        f"VTAP tap tap_step {tap0:.6g}\n"
+        f"BTAP tap_step 0 v=pwl(v(walk),\n+ {table(tap)})\n"
+        f"BFIXED fixed 0 v=pwl(v(walk),\n+ {table(fixed)})\n"
+        f"BSELECT select 0 v=pwl(v(walk),\n+ {table(chosen)})\n"
+        "BCODE code 0 v=v(fixed) + v(select)*v(chosen)\n"
+    )
 
 
 class Bench:
-    """The trim testbench's circuit. Interactive ngspice commands are case-sensitive, so
-    element names are written in lower case."""
-
     def __init__(self, session, folder):
         self.session = session
         self.folder = folder
-        self.vdd = None
 
-    def set_supply(self, vdd):
-        self.session.run(f"alter vdd dc={vdd}", f"alter vddb dc={vdd}", f"alter vsel1 dc={vdd}")
-        self.vdd = vdd
-
-    def set_temperature(self, temperature):
-        self.session.run(f"option temp={temperature}")
-        self.temperature = temperature
-
-    def set_code(self, code):
-        bits = [f"alter vb{bit} dc={self.vdd if code >> bit & 1 else 0}" for bit in range(5)]
-        self.session.run(*bits)
-
-    def sweep(self, start, stop, step, name):
-        """Offset in mV (column 15 minus tap) along a DC sweep of the tap."""
-        points = int(round((stop - start) / step)) + 1
+    def walk(self, first, walk, temperature, name):
+        """Offsets in mV along one walk, keyed by the tags of its points."""
+        last = first + len(walk.points) - 1
+        vdd0, tap0 = walk.points[0][:2]
         lines = self.session.run(
-            f"dc vtap {start:.6g} {stop:.6g} {step:.6g}",
+            f"alter vdd dc={vdd0:.6g}",
+            f"alter vtap dc={tap0:.6g}",
+            f"option temp={temperature}",
+            f"dc vwalk {first} {last} 1",
             "let offset_mv = 1000*(v(xline.col15) - v(tap))",
-            f"wrdata {name} offset_mv")
+            "let code_v = v(code)",
+            f"wrdata {name} offset_mv code_v")
         ran_at = self.session.temperatures(lines)
-        if not ran_at or any(abs(t - self.temperature) > 1e-6 for t in ran_at):
-            raise SimulationError(f"sweep ran at {ran_at} C, not at {self.temperature} C")
-        table = read_table(self.folder / name, ["v-sweep", "offset_mv"])
-        if len(table["v-sweep"]) != points:
-            raise MeasureError(f"{name}: {len(table['v-sweep'])} points, expected {points}")
-        return table["v-sweep"], table["offset_mv"]
+        if not ran_at or any(abs(t - temperature) > 1e-6 for t in ran_at):
+            raise SimulationError(f"walk ran at {ran_at} C, not at {temperature} C")
+        table = read_table(self.folder / name, ["v-sweep", "offset_mv", "code_v"])
+        if len(table["v-sweep"]) != len(walk.points):
+            raise MeasureError(f"{name}: {len(table['v-sweep'])} points, expected {len(walk.points)}")
+        return table
 
-    def range_offset(self, name):
-        """Worst |offset| over 0.2 V to VDD - 0.2 V."""
-        _, offset = self.sweep(RANGE_EDGE, self.vdd - RANGE_EDGE, STEP, name)
-        return float(np.max(np.abs(offset)))
+
+def tagged(walk, table, code=None):
+    found = {}
+    for k, (_, _, planned, tag) in enumerate(walk.points):
+        if tag is None:
+            continue
+        expected = code if planned == CHOSEN else planned
+        if abs(table["code_v"][k] - expected) > 1e-6:
+            raise MeasureError(f"point {k} ran at code {table['code_v'][k]:.6g}, not {expected}")
+        found.setdefault(tag[0], []).append((tag[1], float(table["offset_mv"][k])))
+    return found
 
 
 def reach_margin(table):
@@ -81,46 +184,48 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     nominal_vdd = float(os.environ["SIGNOFF_VDD"])
     nominal_temperature = float(os.environ["SIGNOFF_TEMP"])
+    if nominal_vdd not in SUPPLIES:
+        raise MeasureError(f"the corner's supply {nominal_vdd} V is not one of {SUPPLIES}")
 
+    walks = plan(nominal_vdd)
     deck = folder / "trim_run.sp"
-    deck.write_text(f"ilmrefbuffer trim\n.include {header}\n.include {netlist}\n"
+    deck.write_text(f"ilmrefbuffer trim\n.include {header}\n.include {netlist}\n{sources(walks)}"
                     f".include {ROOT / 'benches' / 'trim.sp'}\n.end\n")
+    starts = np.cumsum([0] + [len(walk.points) for walk in walks])
+    readings_walk, typical_walk, held_walk = walks
 
     with Session(deck, folder) as session:
         session.run("set wr_singlescale", "set wr_vecnames")
         bench = Bench(session, folder)
-        bench.set_supply(nominal_vdd)
-        bench.set_temperature(nominal_temperature)
 
         # readings of the production routine
-        readings = []
-        table = np.zeros((CODES, len(LEVELS)))
-        for code in range(CODES):
-            bench.set_code(code)
-            _, offset = bench.sweep(TRIM_LEVEL, nominal_vdd - TRIM_LEVEL, READING_STEP, f"readings_{code}.txt")
-            for level, value in zip(LEVELS, offset[[0, -1]]):
-                readings.append((code, level, float(value)))
+        table = bench.walk(starts[0], readings_walk, nominal_temperature, "readings.txt")
+        found = tagged(readings_walk, table)
+        readings = [(code, level, value) for level in LEVELS for code, value in found[level]]
         code, _ = trim(readings)
+        offsets = np.zeros((CODES, len(LEVELS)))
         for record in readings:
-            table[record[0], LEVELS.index(record[1])] = record[2]
+            offsets[record[0], LEVELS.index(record[1])] = record[2]
 
-        bench.set_code(16)
-        untrimmed = bench.range_offset("range_code16.txt")
-        bench.set_code(code)
-        trimmed = bench.range_offset("range_trimmed.txt")
-
-        held = trimmed
-        for vdd in SUPPLIES:
-            for temperature in TEMPERATURES:
-                if (vdd, temperature) == (nominal_vdd, nominal_temperature):
-                    continue
-                bench.set_supply(vdd)
-                bench.set_temperature(temperature)
-                bench.set_code(code)
-                held = max(held, bench.range_offset(f"range_{vdd:g}v_{temperature:g}c.txt"))
+        # ranges at 27 C, then held at the other temperatures
+        session.run(f"alter vchosen dc={code}")
+        found = tagged(typical_walk, bench.walk(starts[1], typical_walk, nominal_temperature, "range_27c.txt"), code)
+        untrimmed = max(abs(value) for _, value in found["untrimmed"])
+        trimmed = max(abs(value) for vdd, value in found["held"] if abs(vdd - nominal_vdd) < 1e-9)
+        held = max(abs(value) for _, value in found["held"])
+        covered = {round(vdd, 3) for vdd, _ in found["held"]}
+        for temperature in TEMPERATURES:
+            if temperature == nominal_temperature:
+                continue
+            name = f"range_{temperature:g}c.txt"
+            found = tagged(held_walk, bench.walk(starts[2], held_walk, temperature, name), code)
+            held = max(held, max(abs(value) for _, value in found["held"]))
+            covered |= {round(vdd, 3) for vdd, _ in found["held"]}
+        if covered != set(SUPPLIES):
+            raise MeasureError(f"held ranges cover {sorted(covered)} V, not {SUPPLIES}")
 
     print(f"untrimmed_mv = {untrimmed:.6g}")
-    print(f"range_margin_mv = {reach_margin(table):.6g}")
+    print(f"range_margin_mv = {reach_margin(offsets):.6g}")
     print(f"trimmed_mv = {trimmed:.6g}")
     print(f"held_mv = {held:.6g}")
     print(f"code = {code}")

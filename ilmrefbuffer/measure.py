@@ -147,20 +147,39 @@ def settle_time(time, signal, event, span=14e-6, mean_from=12e-6, band=5e-3, dri
     return float(t_exit - event)
 
 
-def opposite_charge(time, source_current, sink_current, start, stop, sign):
-    """Charge through the output device that should stay off, over [start, stop].
+def opposite_charge(time, current, line, final, start, stop, sign, band=20e-3):
+    """Charge that A2 conducts against the direction of an event, once the line has arrived.
 
-    sign +1 is an event that A2 sources, so its sink device is the opposite half. Drain
-    currents are taken as magnitudes, whatever the device's sign convention.
+    current is A2's output current, positive when it sources into the line. sign +1 is a
+    rising event, so sinking current counts. The count starts where the line last enters
+    band around final, since before that the Miller capacitors' displacement current has
+    the opposite sign as a matter of course. A line that never arrives is counted over the
+    whole window, which overstates the charge rather than hiding it.
     """
-    if sign == 1:
-        current = sink_current
-    elif sign == -1:
-        current = source_current
-    else:
+    if sign not in (1, -1):
         raise MeasureError(f"event direction {sign!r} is neither +1 nor -1")
     time, current = _pair(time, current)
-    return window_charge(time, np.abs(current), start, stop)
+    _, line = _pair(time, line)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is outside the waveform")
+    window = np.nonzero((time >= start) & (time <= stop))[0]
+    away = np.nonzero(np.abs(line[window] - final) > band)[0]
+    begin = start
+    if len(away) and away[-1] < len(window) - 1:
+        begin = float(time[window[away[-1] + 1]])
+    against = np.maximum(0.0, -sign * current)
+    return window_charge(time, against, begin, stop)
+
+
+def overshoot(time, signal, start, stop, final, sign):
+    """How far signal passes final in the direction of the event over [start, stop], at least 0."""
+    if sign not in (1, -1):
+        raise MeasureError(f"event direction {sign!r} is neither +1 nor -1")
+    time, signal = _pair(time, signal)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is outside the waveform")
+    inside = (time >= start) & (time <= stop)
+    return max(0.0, float(np.max(sign * (signal[inside] - final))))
 
 
 def loop_margin(frequency, gain):

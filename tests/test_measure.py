@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from ilmrefbuffer.measure import (MeasureError, crossings, loop_margin, read_blocks, read_table,
-                                  opposite_charge, settle_time, tian_loop_gain, window_mean)
+                                  opposite_charge, overshoot, settle_time, tian_loop_gain, window_mean)
 
 
 def exponential(tau, step=2.7, start=0.3, event=1e-6, stop=20e-6, points=40001):
@@ -63,17 +63,52 @@ def test_window_mean_of_ramp():
         window_mean(time, time, 3.0, 5.0)
 
 
-@pytest.mark.parametrize("sign, expected", [(1, 2e-12), (-1, 6e-12)])
-def test_opposite_charge_reads_the_idle_device(sign, expected):
+def arrival(sign):
+    """A line that arrives 5 mV from its final value at 2 us; A2 sources, then sinks 1 uA."""
     time = np.linspace(0, 4e-6, 4001)
-    source = np.where(time < 2e-6, 3e-6, 0.0)   # 6 pC
-    sink = np.where(time >= 2e-6, -1e-6, 0.0)   # 2 pC, negative by its sign convention
-    assert opposite_charge(time, source, sink, 0, 4e-6, sign) == pytest.approx(expected, rel=1e-3)
+    line = np.where(time < 2e-6, 1.0 - 0.1 * sign, 1.0 + 0.005 * sign)
+    current = sign * np.where(time < 2e-6, 3e-6, -1e-6)
+    return time, line, current
 
 
-def test_opposite_charge_needs_direction():
+@pytest.mark.parametrize("sign", [1, -1])
+def test_opposite_charge_counts_after_arrival(sign):
+    time, line, current = arrival(sign)
+    # 1 uA against the event from 2 us to 4 us; the 6 pC that A2 carried first is its own direction
+    assert opposite_charge(time, current, line, 1.0, 0, 4e-6, sign) == pytest.approx(2e-12, rel=2e-3)
+
+
+def test_opposite_charge_of_the_wrong_direction_differs():
+    time, line, current = arrival(1)
+    assert opposite_charge(time, -current, line, 1.0, 0, 4e-6, 1) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_opposite_charge_of_a_line_that_never_arrives_counts_everything():
+    time = np.linspace(0, 4e-6, 4001)
+    line = np.full_like(time, 0.5)
+    current = np.full_like(time, -1e-6)
+    assert opposite_charge(time, current, line, 1.0, 0, 4e-6, 1) == pytest.approx(4e-12, rel=1e-3)
+
+
+def test_opposite_charge_needs_direction_and_window():
     with pytest.raises(MeasureError):
-        opposite_charge([0, 1], [0, 0], [0, 0], 0, 1, 0)
+        opposite_charge([0, 1], [0, 0], [0, 0], 0, 0, 1, 0)
+    with pytest.raises(MeasureError):
+        opposite_charge([0, 1], [0, 0], [0, 0], 0, 0, 2, 1)
+
+
+@pytest.mark.parametrize("sign, expected", [(1, 0.02), (-1, 0.05)])
+def test_overshoot_in_both_directions(sign, expected):
+    time = np.linspace(0, 1, 101)
+    signal = np.where(time < 0.5, 1.02, 0.95)   # above final first, then below
+    assert overshoot(time, signal, 0, 1, 1.0, sign) == pytest.approx(expected)
+
+
+def test_overshoot_of_a_clean_step_is_zero():
+    time = np.linspace(0, 1, 101)
+    assert overshoot(time, 1 - np.exp(-10 * time), 0, 1, 1.0, 1) == 0.0
+    with pytest.raises(MeasureError):
+        overshoot(time, time, 0, 1, 1.0, 0)
 
 
 # LOOPS
