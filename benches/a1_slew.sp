@@ -1,4 +1,4 @@
-A1 slew rate into Rz and 16 columns, and quiescent supply current
+A1 slew rate into Rz and 16 columns, overshoot at 0 columns, and quiescent supply current
 
 .param vlow=0.3 vhigh={vdd-0.3}
 
@@ -14,14 +14,24 @@ ITB 0 trimb 450n
 XRZ out line 0 rppd w=4u l=37.5u b=0
 CL line 0 490p
 
-.save out line vin i(vdd)
+* bare line
+RSB vin inpb 20k
+XA1B inpb outb outb trimab trimbb ibpb ibnb vdd 0 amp_a1
+IBPB ibpb 0 1u
+IBNB 0 ibnb 1u
+ITAB 0 trimab 480n
+ITBB 0 trimbb 450n
+XRZB outb lineb 0 rppd w=4u l=37.5u b=0
+CLB lineb 0 10p
+
+.save out line vin outb i(vdd)
 
 .control
 set num_threads=1
 tran 2n 18u
 
-* the IBP reference current flows from VDD through A1 and is not counted
-let supply = -i(vdd)*1e6 - 1
+* the IBP reference currents flow from VDD through each A1 and are not counted
+let supply = (-i(vdd)*1e6 - 2)/2
 meas tran supply_avg avg supply from=1u to=2u
 
 meas tran vlo find v(vin) at=1u
@@ -38,6 +48,12 @@ let rise = 0.6*vstep/(tr80 - tr20)/1e6
 let fall = 0.6*vstep/(tf20 - tf80)/1e6
 echo "slew_v_per_us = $&rise"
 echo "slew_v_per_us = $&fall"
+meas tran peak max v(outb) from=2u to=10u
+meas tran trough min v(outb) from=10u to=18u
+let over = 1000*abs(peak - vhi)
+let under = 1000*abs(vlo - trough)
+echo "overshoot_mv = $&over"
+echo "overshoot_mv = $&under"
 echo "supply_ua = $&supply_avg"
 .endc
 .end

@@ -10,18 +10,15 @@ VSSB vssb 0 0
 
 * GAMMA TAP
 VTAP tap 0 0.3
-RTAP tap vin 20k
-CTAP vin 0 1p   $ estimate of the tap's wiring to the resistor string
 
 * TRIM CODE 16
 VT1 trimhi 0 {vdd}
-RT0 t0 0 10k
-RT1 t1 0 10k
-RT2 t2 0 10k
-RT3 t3 0 10k
-RT4 t4 trimhi 10k
 
 * SELECT
+* VSPARE drives nothing. It stands first in the select list, so that the first pass of
+* each sweep runs at 0 columns.
+VSPARE spare 0 0
+RSPARE spare 0 1k
 VSEL15 s15 0 0
 VSEL14 s14 0 0
 VSEL13 s13 0 0
@@ -39,22 +36,43 @@ VSEL2 s2 0 0
 VSEL1 s1 0 0
 VSEL0 s0 0 0
 
-* BUFFER WITH BOTH LOOPS OPENED FOR INJECTION
-* Each break is a zero-volt source from the driving side to the driven side, with a current
-* injected into the driving side. Only one break is excited at a time.
+* A2 CURRENT HOLD
+* In A2's cases a bench current at OUT holds A2 at the target current VTARGET. A servo
+* with a 1e6 s time constant sets it, so that it is exact at the operating point and open
+* at AC. VHOLD is 0 in A1's cases.
+VTARGET target 0 0
+VHOLD hold 0 0
+
+.subckt probed tap trimhi target hold vdd vddb vssb
++ s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
+RTAP tap vin 20k
+CTAP vin 0 1p   $ estimate of the tap's wiring to the resistor string
+RT0 t0 0 10k
+RT1 t1 0 10k
+RT2 t2 0 10k
+RT3 t3 0 10k
+RT4 t4 trimhi 10k
 XDUT vin fb a1out a2out out t0 t1 t2 t3 t4 vdd vddb 0 vssb ilmrefbuffer_open
+
+* Each break is a zero-volt source from the driving side to the driven side, with a
+* current injected into the driving side. The two copies carry the two injections.
 VBREAKA fb a1out dc 0 ac 0
 IBREAKA 0 a1out dc 0 ac 0
 VBREAKB out a2out dc 0 ac 0
 IBREAKB 0 a2out dc 0 ac 0
-ILOAD out 0 0
-
+BERROR servo 0 i=v(hold)*(-i(VBREAKB) - v(target))
+RSERVO servo 0 1e6
+CSERVO servo 0 1
+BLOAD out 0 i=v(hold)*v(servo)
 XLINE out s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vdd 0 column_line
+.ends probed
+
+XV tap trimhi target hold vdd vddb vssb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 probed
+XI tap trimhi target hold vdd vddb vssb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 probed
+
 
 .control
 set num_threads=1
-* A failed operating point leaves the previous plot current. The run stops there, since
-* every later case would cost minutes and the run is void anyway.
 set wr_singlescale
 set wr_vecnames
 set appendwrite
@@ -62,120 +80,107 @@ let supply = @VDD[dc]
 let level1 = 0.3
 let level2 = supply - 0.9
 let level3 = supply - 0.3
+let failed = 0
+let cases = 0
+set previous = none
 
 * A1 LOOP
-* Columns are switched on one by one from the far end. The middle level is A1's current-switch point.
-foreach level 1 2 3
-  if $level = 1
+* Columns are switched on one at a time from the far end. The middle level is A1's
+* current-switch point.
+alter @v.xv.vbreaka[acmag]=1
+alter @i.xi.ibreaka[acmag]=1
+let level = 1
+while level <= 3
+  if level = 1
     alter VTAP dc=$&level1
   end
-  if $level = 2
+  if level = 2
     alter VTAP dc=$&level2
   end
-  if $level = 3
+  if level = 3
     alter VTAP dc=$&level3
   end
   foreach select VSEL15 VSEL14 VSEL13 VSEL12 VSEL11 VSEL10 VSEL9 VSEL8 VSEL7 VSEL6 VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
     alter $select dc=0
   end
-  set columns = 0
-  foreach select none VSEL15 VSEL14 VSEL13 VSEL12 VSEL11 VSEL10 VSEL9 VSEL8 VSEL7 VSEL6 VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
-    if $select ne none
-      alter $select dc=$&supply
-      let next = $columns + 1
-      set columns = "$&next"
-    end
-    alter @VBREAKA[acmag]=1
-    alter @IBREAKA[acmag]=0
-    set before = "$curplot"
+  let columns = -1
+  foreach select VSPARE VSEL15 VSEL14 VSEL13 VSEL12 VSEL11 VSEL10 VSEL9 VSEL8 VSEL7 VSEL6 VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
+    alter $select dc=$&supply
+    let columns = columns + 1
     ac dec 20 10 1g
-    if $curplot eq $before
-      echo "stability: no operating point at level $level, $columns columns"
-      quit
+    strcmp same "$curplot" "$previous"
+    if $same = 0
+      echo "stability: no operating point for A1 at level $&level, $&columns columns"
+      quit 1
     end
+    set previous = "$curplot"
     let loop = 1 + 0*real(frequency)
-    let case_level = $level + 0*real(frequency)
-    let case_ncol = $columns + 0*real(frequency)
+    let case_level = level + 0*real(frequency)
+    let case_ncol = columns + 0*real(frequency)
     let case_iload = 0*real(frequency)
-    let va_re = real(v(a1out))
-    let va_im = imag(v(a1out))
-    let vb_re = real(v(fb))
-    let vb_im = imag(v(fb))
+    let va_re = real(v(xv.a1out))
+    let va_im = imag(v(xv.a1out))
+    let vb_re = real(v(xv.fb))
+    let vb_im = imag(v(xv.fb))
     wrdata stability_voltage.txt loop case_level case_ncol case_iload va_re va_im vb_re vb_im
-    alter @VBREAKA[acmag]=0
-    alter @IBREAKA[acmag]=1
-    set before = "$curplot"
-    ac dec 20 10 1g
-    if $curplot eq $before
-      echo "stability: no operating point at level $level, $columns columns"
-      quit
-    end
-    let ib_re = -real(i(VBREAKA))
-    let ib_im = -imag(i(VBREAKA))
+    let ib_re = -real(i(v.xi.vbreaka))
+    let ib_im = -imag(i(v.xi.vbreaka))
     wrdata stability_current.txt ib_re ib_im
-    alter @IBREAKA[acmag]=0
+    let cases = cases + 1
   end
+  let level = level + 1
 end
+alter VSPARE dc=0
+alter @v.xv.vbreaka[acmag]=0
+alter @i.xi.ibreaka[acmag]=0
 
 * A2 LOOP
-* At 0, 1, 2, 4, 8 and 16 columns, A2 is kept conducting by a bench current. A second operating
-* point corrects the bench current so that A2 itself carries the target, because the dead zone
-* lets A1 carry the first few microamperes through Rz. The tap sits at VDD-0.3 V, because at
-* the switch point the operating point with a load current does not converge in ngspice.
+* A2 is held conducting at each target current at 0, 1, 2, 4, 8 and 16 columns, with the
+* tap at VDD-0.3 V. The servo holds the target exactly wherever the operating point
+* converges, so the target is written as A2's current.
+alter @v.xv.vbreakb[acmag]=1
+alter @i.xi.ibreakb[acmag]=1
 alter VTAP dc=$&level3
-foreach target 10u -10u 100u -100u 1.5m -1.5m
+alter VHOLD dc=1
+foreach target 10e-6 -10e-6 100e-6 -100e-6 1.5e-3 -1.5e-3
+  alter VTARGET dc=$target
   foreach select VSEL15 VSEL14 VSEL13 VSEL12 VSEL11 VSEL10 VSEL9 VSEL8 VSEL7 VSEL6 VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
     alter $select dc=0
   end
-  set columns = 0
-  foreach select none VSEL15 VSEL14 VSEL13 VSEL12 VSEL11 VSEL10 VSEL9 VSEL8 VSEL7 VSEL6 VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
-    if $select ne none
-      alter $select dc=$&supply
-      let next = $columns + 1
-      set columns = "$&next"
+  let columns = -1
+  foreach select VSPARE VSEL15 VSEL14 VSEL13 VSEL12 VSEL11 VSEL10 VSEL9 VSEL8 VSEL7 VSEL6 VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
+    alter $select dc=$&supply
+    let columns = columns + 1
+    let wanted = 0
+    foreach count 0 1 2 4 8 16
+      if columns = $count
+        let wanted = 1
+      end
     end
-    if $columns = 0 or $columns = 1 or $columns = 2 or $columns = 4 or $columns = 8 or $columns = 16
-      alter ILOAD dc=$target
-      op
-      let carried = -i(VBREAKB)
-      let next = 2*$target - carried
-      set drive = "$&next"
-      alter ILOAD dc=$drive
-      op
-      let carried = -i(VBREAKB)
-      set carried = "$&carried"
-      alter @VBREAKB[acmag]=1
-      alter @IBREAKB[acmag]=0
-      set before = "$curplot"
-    ac dec 20 10 1g
-    if $curplot eq $before
-      echo "stability: no operating point at level $level, $columns columns"
-      quit
-    end
+    if wanted = 1
+      ac dec 20 10 1g
+      strcmp same "$curplot" "$previous"
+      if $same = 0
+        echo "stability: no operating point for A2 at $target, $&columns columns"
+        quit 1
+      end
+      set previous = "$curplot"
       let loop = 2 + 0*real(frequency)
       let case_level = 3 + 0*real(frequency)
-      let case_ncol = $columns + 0*real(frequency)
-      let case_iload = $carried + 0*real(frequency)
-      let va_re = real(v(a2out))
-      let va_im = imag(v(a2out))
-      let vb_re = real(v(out))
-      let vb_im = imag(v(out))
+      let case_ncol = columns + 0*real(frequency)
+      let case_iload = $target + 0*real(frequency)
+      let va_re = real(v(xv.a2out))
+      let va_im = imag(v(xv.a2out))
+      let vb_re = real(v(xv.out))
+      let vb_im = imag(v(xv.out))
       wrdata stability_voltage.txt loop case_level case_ncol case_iload va_re va_im vb_re vb_im
-      alter @VBREAKB[acmag]=0
-      alter @IBREAKB[acmag]=1
-      set before = "$curplot"
-    ac dec 20 10 1g
-    if $curplot eq $before
-      echo "stability: no operating point at level $level, $columns columns"
-      quit
-    end
-      let ib_re = -real(i(VBREAKB))
-      let ib_im = -imag(i(VBREAKB))
+      let ib_re = -real(i(v.xi.vbreakb))
+      let ib_im = -imag(i(v.xi.vbreakb))
       wrdata stability_current.txt ib_re ib_im
-      alter @IBREAKB[acmag]=0
+      let cases = cases + 1
     end
   end
 end
-alter ILOAD dc=0
+echo "stability: $&cases cases"
 .endc
 .end

@@ -10,8 +10,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilmrefbuffer.measure import MeasureError, loop_margin, read_blocks, tian_loop_gain  # noqa: E402
 
-A1_CASES = 3 * 17
-A2_CASES = 6 * 6
+A1_LEVELS = (1, 2, 3)
+A1_COLUMNS = range(17)
+A2_LEVEL = 3
+A2_COLUMNS = (0, 1, 2, 4, 8, 16)
+A2_CURRENTS = (10e-6, -10e-6, 100e-6, -100e-6, 1.5e-3, -1.5e-3)
+A1_CASES = len(A1_LEVELS) * len(A1_COLUMNS)
+A2_CASES = len(A2_COLUMNS) * len(A2_CURRENTS)
 NO_CROSSOVER_DEG = 180.0
 
 
@@ -36,6 +41,13 @@ def main():
     if loops.count(1) != A1_CASES or loops.count(2) != A2_CASES:
         raise MeasureError(f"found {loops.count(1)} A1 and {loops.count(2)} A2 cases, "
                            f"expected {A1_CASES} and {A2_CASES}")
+    cases = {(int(block["loop"][0]), int(block["case_level"][0]), int(block["case_ncol"][0]),
+              float(block["case_iload"][0])) for block in voltage}
+    a1_cases = {(1, level, columns, 0.0) for level in A1_LEVELS for columns in A1_COLUMNS}
+    a2_cases = {(2, A2_LEVEL, columns, current) for columns in A2_COLUMNS for current in A2_CURRENTS}
+    if cases != a1_cases | a2_cases:
+        missing = sorted((a1_cases | a2_cases) - cases)
+        raise MeasureError(f"the case set is not complete, first missing {missing[:3]}")
 
     rows = []
     for run_v, run_i in zip(voltage, current):

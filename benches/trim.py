@@ -51,10 +51,22 @@ class Walk:
                                 tag if k == count else None))
 
     def code_walk(self, codes, tag):
-        """Step the code through codes, tagging each point with (tag, code)."""
-        vdd, tap, _, _ = self.last
+        """Step the code through codes, tagging each whole code with (tag, code)."""
         for code in codes:
-            self.points.append((vdd, tap, code, (tag, code)))
+            self.code_to(code)
+            vdd, tap, _, _ = self.last
+            self.points[-1] = (vdd, tap, code, (tag, code))
+
+    def code_to(self, code):
+        """Move the code in quarter steps, since a whole step flips several pins at once and
+        the DC solution then does not follow from the last point."""
+        vdd, tap, now, _ = self.last
+        start = float(now)
+        while abs(code - start) > 1e-9:
+            step = float(np.clip(code - start, -1, 1))
+            for fraction in (0.25, 0.5, 0.75, 1.0):
+                self.points.append((vdd, tap, start + step * fraction, None))
+            start += step
 
     def range(self, vdd, upward, tag):
         """Sweep the tap over the input range at vdd, tagging each point with (tag, vdd)."""
@@ -77,7 +89,9 @@ def plan(nominal):
 
     typical = Walk(nominal, RANGE_EDGE, MID_CODE)
     typical.range(nominal, True, "untrimmed")
-    typical.move(code=CHOSEN)
+    for fraction in np.linspace(1 / 32, 1, 32):
+        vdd, tap, _, _ = typical.last
+        typical.points.append((vdd, tap, (CHOSEN, float(fraction)), None))
     typical.range(nominal, False, "held")
     for vdd in SUPPLIES:
         if vdd != nominal:
@@ -112,8 +126,9 @@ def sources(walks):
         for vdd, level, code, _ in walk.points:
             supply.append(vdd - vdd0)
             tap.append(level - tap0)
-            fixed.append(0 if code == CHOSEN else code)
-            chosen.append(1 if code == CHOSEN else 0)
+            share = selected(code)
+            fixed.append(MID_CODE if share else code)
+            chosen.append(share)
     vdd0, tap0 = walks[0].points[0][:2]
     return (
         "* WALK\n"
@@ -127,8 +142,15 @@ def sources(walks):
         f"BTAP tap_step 0 v=pwl(v(walk),\n+ {table(tap)})\n"
         f"BFIXED fixed 0 v=pwl(v(walk),\n+ {table(fixed)})\n"
         f"BSELECT select 0 v=pwl(v(walk),\n+ {table(chosen)})\n"
-        "BCODE code 0 v=v(fixed) + v(select)*v(chosen)\n"
+        "BCODE code 0 v=v(fixed)*(1 - v(select)) + v(select)*v(chosen)\n"
     )
+
+
+def selected(code):
+    """Share of the chosen code in a point's code: 1 for CHOSEN, a fraction on the way to it."""
+    if isinstance(code, tuple):
+        return code[1]
+    return 1.0 if code == CHOSEN else 0.0
 
 
 class Bench:
@@ -162,7 +184,7 @@ def tagged(walk, table, code=None):
     for k, (_, _, planned, tag) in enumerate(walk.points):
         if tag is None:
             continue
-        expected = code if planned == CHOSEN else planned
+        expected = code if selected(planned) == 1 else planned
         if abs(table["code_v"][k] - expected) > 1e-6:
             raise MeasureError(f"point {k} ran at code {table['code_v'][k]:.6g}, not {expected}")
         found.setdefault(tag[0], []).append((tag[1], float(table["offset_mv"][k])))

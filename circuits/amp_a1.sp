@@ -61,54 +61,77 @@ XCC1 OUT GP cap_cmim w=40u l=40u ; 2.4 pF
 XCC2 OUT GN cap_cmim w=40u l=40u ; 2.4 pF
 
 * SLEW BOOST
-* Two sense fingers a side on each pair. A node passes the larger side's current only beyond
-* 8 times the smaller side's (70 to 90 mV of input), so the boost is off at balance, and
-* each boost gate is pulled off actively by whichever pair is on. The ratio stays at 8
-* because the tail node's ramp, coupled through the sense drain junctions, would hold a
-* larger one off during the rising step.
-XSPI1 DPI INP TAILP TAILP sg13_hv_pmos w=10u l=0.5u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-XSPI2 YDN INP TAILP TAILP sg13_hv_pmos w=10u l=0.5u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-XSPN1 DPN INN TAILP TAILP sg13_hv_pmos w=10u l=0.5u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-XSPN2 YUP INN TAILP TAILP sg13_hv_pmos w=10u l=0.5u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-XSNI1 EPI INP TAILN VSS sg13_hv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-XSNI2 ZUP INP TAILN VSS sg13_hv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-XSNN1 EPN INN TAILN VSS sg13_hv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
-XSNN2 ZDN INN TAILN VSS sg13_hv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+* Each pair has two sense fingers a side. A PMOS pair rectifier (YU, YD) passes the larger
+* side's current only beyond 4 times the smaller side's, about 50 mV of input, so the boost
+* is off at balance. The NMOS pair compares at the level shifts (PU, PD) in the same way.
+* Keepers hold every sense diode and level shift on a defined current when its pair is
+* switched off, and every off node rests at a rail through a conducting device.
+XSPIU DPI INP TAILP TAILP sg13_hv_pmos w=10u l=0.5u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XSPID YD INP TAILP TAILP sg13_hv_pmos w=10u l=0.5u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XSPNU YU INN TAILP TAILP sg13_hv_pmos w=10u l=0.5u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XSPND DPN INN TAILP TAILP sg13_hv_pmos w=10u l=0.5u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XSNIU PU INP TAILN VSS sg13_hv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XSNID EPI INP TAILN VSS sg13_hv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XSNNU EPN INN TAILN VSS sg13_hv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
+XSNND PD INN TAILN VSS sg13_hv_nmos w=10u l=1u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u
 
-* sense references
-XNDI DPI DPI VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XNDN DPN DPN VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPDI EPI EPI VDD VDD sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPDN EPN EPN VDD VDD sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XNPX PPX DPN VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPPX PPX PPX VDD VDD sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPNX NNX EPN VDD VDD sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XNNX NNX NNX VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* sense diodes and their keepers
+XNDI DPI DPI VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XNDN DPN DPN VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XPDI EPI EPI VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XPDN EPN EPN VDD VDD sg13_hv_pmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
+XKDI DPI IBP VDD VDD sg13_hv_pmos w=0.4u l=40u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; 10 nA, 1/100 of the reference
+XKDN DPN IBP VDD VDD sg13_hv_pmos w=0.4u l=40u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
+XKEI EPI IBN VSS VSS sg13_hv_nmos w=0.4u l=40u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
+XKEN EPN IBN VSS VSS sg13_hv_nmos w=0.4u l=40u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u
 
-* upward node, NMOS pair side mirrored in at twice its size
-XNKI YUP DPI VSS VSS sg13_hv_nmos w=2.4u l=0.5u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
-XNKX YUP NNX VSS VSS sg13_hv_nmos w=4.8u l=0.5u ng=2 as=1.39p ad=1.39p ps=10.18u pd=10.18u
-XPUP ZUP ZUP VDD VDD sg13_hv_pmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XPUX YUP ZUP VDD VDD sg13_hv_pmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XNUP YUP YUP VSS VSS sg13_hv_nmos w=0.3u l=4u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; about 1:1000 into the boost outputs
+* PMOS pair rectifiers
+XRUT YU DPI VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; threshold at 4 times the other side
+XRUD YU YU VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; small, so YU turns on in tens of ns
+XRDT YD DPN VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XRDD YD YD VSS VSS sg13_hv_nmos w=1u l=1u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
-* downward node, PMOS pair side mirrored in at twice its size
-XPKI ZDN EPI VDD VDD sg13_hv_pmos w=2.4u l=0.5u ng=1 as=0.696p ad=0.696p ps=5.38u pd=5.38u
-XPKX ZDN PPX VDD VDD sg13_hv_pmos w=4.8u l=0.5u ng=2 as=1.39p ad=1.39p ps=10.18u pd=10.18u
-XNDO YDN YDN VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XNDX ZDN YDN VSS VSS sg13_hv_nmos w=0.6u l=0.5u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u
-XPDO ZDN ZDN VDD VDD sg13_hv_pmos w=0.3u l=1u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; 1:200 into the boost outputs
+* LEVEL SHIFTS
+* Each takes its PMOS pair rectifier at 4 times and the NMOS pair's sense finger directly,
+* against 4 times the NMOS pair's other side and a 50 nA keeper.
+XQUX PU YU VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XQUT PU EPN VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XQUB PU IBP VDD VDD sg13_hv_pmos w=0.4u l=8u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; 50 nA
+XQUD PU PU VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XQDX PD YD VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XQDT PD EPI VDD VDD sg13_hv_pmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u
+XQDB PD IBP VDD VDD sg13_hv_pmos w=0.4u l=8u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; 50 nA
+XQDD PD PD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
 
+* UPWARD DRIVER
+XWUX QU PU VDD VDD sg13_hv_pmos w=16u l=0.5u ng=2 as=4.64p ad=4.64p ps=32.58u pd=32.58u ; x8, so QU carries several uA
+XWUD QU QU VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XWUB QU IBN VSS VSS sg13_hv_nmos w=0.8u l=4u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u ; 0.2 uA bleeder
+
+* DOWNWARD DRIVER
+* RD's keeper has its gate on VSS rather than on IBP. While the bias is still starting,
+* IBP can sit near VDD, and an IBP keeper would then leave RD to be pulled low, which
+* turns the whole downward boost on and stalls the operating point search.
+XVDX QD PD VDD VDD sg13_hv_pmos w=8u l=0.5u ng=1 as=2.32p ad=2.32p ps=16.58u pd=16.58u ; x4
+XVDD QD QD VSS VSS sg13_hv_nmos w=2u l=1u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XVDB QD IBN VSS VSS sg13_hv_nmos w=0.8u l=4u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u ; 0.2 uA bleeder
+XWDX RD QD VSS VSS sg13_hv_nmos w=4u l=1u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; x2
+XWDD RD RD VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u
+XWDB RD VSS VDD VDD sg13_hv_pmos w=0.3u l=20u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; about 0.5 uA, bias-free
+
+* BOOST OUTPUTS
 * Each boost output drives both output gates alike, since the floating control passes only
 * a few uA from one gate to the other and a Miller capacitor would drag the undriven gate
-* into shoot-through. The limiters hold the boost near 40 uA, because the tail node
-* discharge on a falling step would otherwise drive it past 100 uA.
-XBUP1 GP YUP LUP VSS sg13_hv_nmos w=40u l=1u ng=2 as=11.6p ad=11.6p ps=80.58u pd=80.58u
-XBUP2 GN YUP LUP VSS sg13_hv_nmos w=40u l=1u ng=2 as=11.6p ad=11.6p ps=80.58u pd=80.58u
-XLUP LUP IBN VSS VSS sg13_hv_nmos w=60u l=1u ng=6 as=17.4p ad=17.4p ps=120.6u pd=120.6u ; about 50 uA
-XBDN1 GP ZDN LDN VDD sg13_hv_pmos w=30u l=1u ng=2 as=8.7p ad=8.7p ps=60.58u pd=60.58u
-XBDN2 GN ZDN LDN VDD sg13_hv_pmos w=30u l=1u ng=2 as=8.7p ad=8.7p ps=60.58u pd=60.58u
-XLDN LDN IBP VDD VDD sg13_hv_pmos w=40u l=1u ng=4 as=11.6p ad=11.6p ps=80.58u pd=80.58u ; about 50 uA
+* into shoot-through. The drivers give more than the limiters, so the limiters set the
+* boost. Each gate has its own limiter, so that the boost never ties GP to GN.
+XBUP1 GP QU LUP1 VSS sg13_hv_nmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+XBUP2 GN QU LUP2 VSS sg13_hv_nmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+XLUP1 LUP1 IBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4 as=11.6p ad=11.6p ps=80.58u pd=80.58u ; 10 uA, 7 uA at -40 C
+XLUP2 LUP2 IBN VSS VSS sg13_hv_nmos w=40u l=4u ng=4 as=11.6p ad=11.6p ps=80.58u pd=80.58u
+XBDN1 GP RD LDN1 VDD sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+XBDN2 GN RD LDN2 VDD sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
+XLDN1 LDN1 IBP VDD VDD sg13_hv_pmos w=28u l=4u ng=4 as=8.12p ad=8.12p ps=56.58u pd=56.58u ; 7 uA, 5 uA at -40 C, on top of the folding branch's 3 uA
+XLDN2 LDN2 IBP VDD VDD sg13_hv_pmos w=28u l=4u ng=4 as=8.12p ad=8.12p ps=56.58u pd=56.58u
 
 * WIRING
 * estimate

@@ -32,7 +32,7 @@ XMSP1 SP1 VSS VDD VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.087p ad=0.087p ps=1.18
 XMSP2 SP2 VSS SP1 VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMSP3 SP3 VSS SP2 VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
 XMSP4 SU VSS SP3 VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMSS SU VBN VSS VSS sg13_hv_nmos w=20u l=2u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u ; sinks 1 uA, well above the pull-up
+XMSS SU VBN VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u ; sinks 0.5 uA, three times the pull-up
 XMSU VBP SU VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; a few uA of kick, pA when off
 
 * IBP SINK
