@@ -3,7 +3,7 @@ booster_a2 loop gain broken at A2OUT, held conducting by a bench current
 .param sel=1 ncol=1 target=10u
 .param level={sel == 0 ? 0.3 : sel == 1 ? vdd/2 : vdd-0.3}
 .param rcol={3k/max(ncol, 1e-3)} ccol={30p*max(ncol, 1e-3)}
-.param guess={level - sgn(target)*(0.045 + 0.16*sqrt(abs(target)/1.5m))}
+.param guess={level - sgn(target)*(0.035 + 0.4*pwr(abs(target)/1.5m, 0.7))}
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -15,11 +15,11 @@ VA1 a1 0 {level}
 * Two equal copies carry Tian's two injections in one AC run: VINJ in series from A2OUT
 * to the line, IINJ into the line.
 .subckt probed a1 vdd vddb vssb vmag=0 imag=0
-IBA vdd iba 20n
+BIBA vdd iba i=50n*(temper + 273.15)/300.15
 RA1 a1 a1out 100
 VRZ a1out rz 0
 XRZ rz out 0 rppd w=4u l=37.5u b=0
-XA2 a1out out a2out iba vddb vssb booster_a2
+XA2 a1out out a2out iba vddb vssb 0 booster_a2
 VINJ out a2out dc 0 ac {vmag}
 IINJ 0 out dc 0 ac {imag}
 

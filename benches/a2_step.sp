@@ -6,10 +6,11 @@ booster_a2 full-scale steps from a stand-in A1 through Rz into 0, 1 and 16 colum
 .param rise=1u fall=12u
 
 * SUPPLIES AND BIAS
+* IB_A2 stands in for bias_gen's PTAT output, 50 nA at 27 C.
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VSSB vssb 0 0
-IBA vdd iba 20n
+BIBA vdd iba i=50n*(temper + 273.15)/300.15
 
 * A1 STAND-IN
 * 3 V/us edges through 100 ohm.
@@ -18,7 +19,7 @@ RA1 a1 a1out 100
 
 * CORE
 XRZ a1out out 0 rppd w=4u l=37.5u b=0
-XA2 a1out out a2o iba vddb vssb booster_a2
+XA2 a1out out a2o iba vddb vssb 0 booster_a2
 VA2 a2o out 0
 
 * LINE
@@ -30,7 +31,7 @@ CL2 far 0 2.5p        $ estimate
 RCOL far col {rcol}   $ estimate
 CCOL col 0 {ccol}
 
-.save v(a1out) v(out) v(far) v(col) i(VA2) i(VDDB) i(VSSB) v(xa2.gp) v(xa2.gn)
+.save v(a1out) v(out) v(far) v(col) i(VA2) i(VDDB) i(VSSB) v(xa2.cp) v(xa2.cn)
 
 .control
 set num_threads=1
@@ -60,14 +61,14 @@ foreach n 0 1 16
   meas tran tsf when efall=5m cross=last
 
   * output devices' current
-  * The current of A2's two Miller capacitors (5.05 pF each) is taken off the pin current,
+  * The current of A2's two Miller capacitors (10.85 pF each) is taken off the pin current,
   * since an idle half's capacitor alone carries about 15 uA while the line slews.
-  let idev = ia2 + 5.05e-12*(deriv(v(out) - v(xa2.gp)) + deriv(v(out) - v(xa2.gn)))
+  let idev = ia2 + 10.85e-12*(deriv(v(out) - v(xa2.cp)) + deriv(v(out) - v(xa2.cn)))
 
   * peak current and A2 turn-on (10 uA)
   meas tran pkr max idev from=1u to=12u
   meas tran pkf min idev from=12u to=23u
-  if $n > 0
+  if $n > 1
     meas tran tonr when idev=10u rise=1 td=1u
     meas tran tonf when idev=-10u fall=1 td=12u
   end
@@ -86,7 +87,7 @@ foreach n 0 1 16
   print peak_ma
   let peak_ma = -pkf*1e3
   print peak_ma
-  if $n > 0
+  if $n > 1
     let on_us = (tonr - 1u)*1e6
     print on_us
     let on_us = (tonf - 12u)*1e6

@@ -8,7 +8,7 @@ XA1 VIN FB A1OUT TRIMA TRIMB IB_A1P IB_A1N VDD VSS amp_a1
 XRZ A1OUT OUT VSS rppd w=4u l=37.5u b=0 m=1
 
 * BOOSTER
-XA2 A1OUT OUT A2OUT IB_A2 VDDB VSSB booster_a2
+XA2 A1OUT OUT A2OUT IB_A2 VDDB VSSB VSS booster_a2
 
 * WIRING
 C_A1OUT A1OUT VSS 50f   $ estimate

@@ -147,13 +147,13 @@ def settle_time(time, signal, event, span=14e-6, mean_from=12e-6, band=5e-3, dri
     return float(t_exit - event)
 
 
-def opposite_charge(time, current, line, final, start, stop, sign, band=20e-3):
+def opposite_charge(time, current, line, final, start, stop, sign, band=5e-3):
     """Charge that A2 conducts against the direction of an event, once the line has arrived.
 
     current is A2's output current, positive when it sources into the line. sign +1 is a
     rising event, so sinking current counts. The count starts where the line last enters
-    band around final, since before that the Miller capacitors' displacement current has
-    the opposite sign as a matter of course. A line that never arrives is counted over the
+    the settling band around final, since until then the Miller capacitors' displacement
+    current has the opposite sign as a matter of course. A line that never arrives is counted over the
     whole window, which overstates the charge rather than hiding it.
     """
     if sign not in (1, -1):

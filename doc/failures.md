@@ -16,6 +16,15 @@ three recorded attempts stay in signoff/pending with their best figure.
   them. The block testbenches unroll their loops, read the supply through `.csparam` and use
   distinct vector names.
 
+- **Bias alone found no operating point at the cold corners.** With only A1's two bias
+  diodes as its load, bias_gen failed gmin stepping, source stepping and the transient
+  fallback at ss_3v0_m40, ff at 3.6 V and -40 C, and ss with bcs passives at -40 C, with the
+  trouble at VBP. Its transient testbenches had never shown this, since they start from a
+  supply ramp. An ideal degeneration resistor converged, and so did any small change of the
+  start-up, so the failure was marginal rather than a second state. The start-up sink XMSS
+  was halved (10 um, 0.5 uA, still three times the pull-up chain), and the bias then found
+  its operating point at all nine corners and crossings.
+
 ## Main amplifier
 
 - **Output quiescent current rose from 23 to 110 uA with VIN.** DIBL in the NMOS output
@@ -45,6 +54,20 @@ three recorded attempts stay in signoff/pending with their best figure.
   converge at every corner, but cut the rising slew rate to 1.9 V/us through the boost's
   1:1000 gain, so they were taken out again. The whole buffer still fails its operating point
   in some cases (see signoff/pending).
+
+- **Slew boost rebuilt.** The 1:1000 boost mirror turned on after about 145 ns at tt and
+  223 ns at ss_3v0_m40, turned off late (216 mV rising and 298 mV falling overshoot at 0
+  columns) and left its sense diodes on leakage. Sense fingers now feed small PMOS rectifier
+  pairs that conduct beyond a 4:1 ratio of the pair's sides (about 50 mV), followed by a
+  three-stage driver, with keepers of 10 to 200 nA on every node. With the PTAT bias scaled
+  in, the boost acts within 56 to 124 ns at every corner and the overshoot is 29 to 91 mV.
+- **Sense fingers wired to nodes resting at VSS ran backwards** whenever the NMOS tail was on
+  and dumped tail current into the node. A sense finger's drain must land near the opposite
+  rail.
+- **A strong downward boost whose gate rests at VDD on a keeper derived from IBP** stalled
+  gmin stepping. The keeper's gate went to VSS, which does not depend on the bias.
+- **A limiter run in triode** acted as a resistor. The drivers now give several times the
+  limiter current.
 
 ## Booster
 
@@ -90,6 +113,15 @@ three recorded attempts stay in signoff/pending with their best figure.
   mode, while batch decks are lower-cased. The trim testbench uses lower-case names.
 - **A single 2.7 V DC step of the tap did not converge** in the trim testbench. The readings
   now come from the ends of a 0.1 V sweep.
+- **ngspice solves the operating point again for every `ac`.** Tian's two injections cost two
+  operating points a case, so the stability testbench now carries them on two copies of the
+  buffer in one AC run. `@source[i]` after an `ac` does not return the DC current, so the
+  bench servo that holds A2 at its target current records the target instead.
+- **Trim readings stopped at the first code in every seed.** The new trim testbench walks the
+  code, tap and supply along one DC path. A behavioural supply defeated ngspice's source
+  stepping, because the bench source that drives it is swept, not ramped, so supply and tap
+  are now a plain source in series with a behavioural step. A whole code step flips several
+  pins at once, so the walk moves the code in quarter steps.
 - **Stability testbench at 24 s a case.** Each `alterparam` and `reset` re-read the kit's
   model files. The testbench now changes its sources with `alter`, and each case costs two
   operating points.
