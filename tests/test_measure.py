@@ -64,9 +64,9 @@ def test_window_mean_of_ramp():
 
 
 def arrival(sign):
-    """A line that arrives 5 mV from its final value at 2 us; A2 sources, then sinks 1 uA."""
+    """A line that arrives 2 mV from its final value at 2 us; A2 sources, then sinks 1 uA."""
     time = np.linspace(0, 4e-6, 4001)
-    line = np.where(time < 2e-6, 1.0 - 0.1 * sign, 1.0 + 0.005 * sign)
+    line = np.where(time < 2e-6, 1.0 - 0.1 * sign, 1.0 + 0.002 * sign)
     current = sign * np.where(time < 2e-6, 3e-6, -1e-6)
     return time, line, current
 
