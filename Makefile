@@ -7,7 +7,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 SYSTEM_BENCHES := settle stability static idle startup trim
 BLOCK_BENCHES := a1_loop a1_dc a1_slew a2_step a2_idle a2_loop bias_gen bias_startup trim_dac column_switch
 
-.PHONY: all test unit signoff pending cases layout $(SYSTEM_BENCHES) $(BLOCK_BENCHES)
+.PHONY: all test unit signoff pending cases layout crossings $(SYSTEM_BENCHES) $(BLOCK_BENCHES)
+
+CROSSINGS := ff_3v0_105 ff_3v6_m40 ss_3v0_m40_bcs ff_3v6_105_wcs
+CROSSING_BENCHES := static idle a1_loop a1_slew a2_idle a2_step bias_startup trim_dac column_switch
 
 all: $(SYSTEM_BENCHES)
 
@@ -17,7 +20,7 @@ $(READY): requirements.txt
 	touch $@
 
 # one testbench at one corner without mismatch, e.g. make settle CORNER=ss_3v6_m40
-$(SYSTEM_BENCHES) $(BLOCK_BENCHES): $(READY)
+$(SYSTEM_BENCHES) $(BLOCK_BENCHES): $(READY) layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # what CI runs
@@ -26,7 +29,9 @@ test: unit signoff pending
 unit: $(READY)
 	python -m pytest -q tests
 
-signoff: $(READY)
+# the drawn core's own configuration first, since every testbench runs its extraction
+signoff: $(READY) layout
+	signoff run signoff/buffer_core.toml
 	signoff run $(CONFIG)
 
 pending:
@@ -34,7 +39,7 @@ pending:
 	@cat signoff/pending
 
 # the corners that CI does not run, and trim codes 0 and 31; results go to build/crossings/
-crossings: $(READY)
+crossings: $(READY) layout
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \

@@ -133,16 +133,4 @@ XBDN2 GN RD LDN2 VDD sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=40.58u pd
 XLDN1 LDN1 IBP VDD VDD sg13_hv_pmos w=28u l=4u ng=4 as=8.12p ad=8.12p ps=56.58u pd=56.58u ; 7 uA, 5 uA at -40 C, on top of the folding branch's 3 uA
 XLDN2 LDN2 IBP VDD VDD sg13_hv_pmos w=28u l=4u ng=4 as=8.12p ad=8.12p ps=56.58u pd=56.58u
 
-* WIRING
-* estimate
-CW1 OUT VSS 100f
-CW2 GP VSS 20f
-CW3 GN VSS 20f
-CW4 TRIMA VSS 30f
-CW5 TRIMB VSS 30f
-CW6 FUL VSS 20f
-CW7 FUR VSS 20f
-CW8 TAILP VSS 30f
-CW9 TAILN VSS 30f
-
 .ends amp_a1

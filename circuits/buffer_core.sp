@@ -10,8 +10,4 @@ XRZ A1OUT OUT VSS rppd w=4u l=37.5u b=0 m=1
 * BOOSTER
 XA2 A1OUT OUT A2OUT IB_A2 VDDB VSSB VSS booster_a2
 
-* WIRING
-C_A1OUT A1OUT VSS 50f   $ estimate
-C_OUT OUT VSS 100f      $ estimate
-
 .ends buffer_core

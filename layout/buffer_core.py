@@ -8,7 +8,7 @@ CIRCUITS = globals().get("circuits", "circuits")
 OUTPUT = globals().get("output", "build/layout/buffer_core.gds")
 TOP = "buffer_core"
 
-MAX_ROW = 170.0          # row length before a new row is started
+MAX_ROW = 130.0          # row length before a new row is started
 GAP = 0.8                # activ to activ between instances
 TRACK = 0.4
 WIDE_TRACK = 1.0
