@@ -3,7 +3,7 @@ ilmrefbuffer idle current: booster and supply current at a settled output
 .include circuits/ilmrefbuffer.sp
 .include benches/column_line.sp
 
-.param edge=10n start=7u
+.param edge=10n start=10u
 .param l0=0.2 l1={vdd/2} l2={vdd-0.2}
 
 * SUPPLIES
@@ -13,11 +13,11 @@ VDDB vddb 0 pwl(0 0 5u {vdd})
 VSSB vssb 0 0
 
 * GAMMA TAP
-* Each 6.5 us level: move near the level with the column on, step 0.2 V onto it at 1 us
-* (A2 carries the step into the column), release the column at 3.5 us, read the last microsecond.
-VTAP tap 0 pwl(0 {l0+0.2} {start+1u} {l0+0.2} {start+1u+edge} {l0}
-+ {start+6.5u} {l0} {start+6.5u+edge} {l1-0.2} {start+7.5u} {l1-0.2} {start+7.5u+edge} {l1}
-+ {start+13u} {l1} {start+13u+edge} {l2-0.2} {start+14u} {l2-0.2} {start+14u+edge} {l2})
+* Each 10 us level: move near the level with the column on, step 0.2 V onto it at 3 us
+* (A2 carries the step into the column), release the column at 7 us, read 9 to 10 us.
+VTAP tap 0 pwl(0 {l0+0.2} {start+3u} {l0+0.2} {start+3u+edge} {l0}
++ {start+10u} {l0} {start+10u+edge} {l1-0.2} {start+13u} {l1-0.2} {start+13u+edge} {l1}
++ {start+20u} {l1} {start+20u+edge} {l2-0.2} {start+23u} {l2-0.2} {start+23u+edge} {l2})
 RTAP tap vin 20k
 CTAP vin 0 1p   $ estimate of the tap's wiring to the resistor string
 
@@ -29,9 +29,9 @@ RT3 t3 0 10k
 RT4 t4 vdd 10k
 
 * COLUMN 15
-VSEL1 s1 0 pwl(0 0 5u {vdd} {start+3.5u} {vdd} {start+3.5u+edge} 0
-+ {start+6.5u} 0 {start+6.5u+edge} {vdd} {start+10u} {vdd} {start+10u+edge} 0
-+ {start+13u} 0 {start+13u+edge} {vdd} {start+16.5u} {vdd} {start+16.5u+edge} 0)
+VSEL1 s1 0 pwl(0 0 5u {vdd} {start+7u} {vdd} {start+7u+edge} 0
++ {start+10u} 0 {start+10u+edge} {vdd} {start+17u} {vdd} {start+17u+edge} 0
++ {start+20u} 0 {start+20u+edge} {vdd} {start+27u} {vdd} {start+27u+edge} 0)
 
 * BUFFER
 XDUT vin out t0 t1 t2 t3 t4 vdd vddb 0 vssb ilmrefbuffer
@@ -41,16 +41,16 @@ XLINE out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s1 vdd 0 column_line
 
 .control
 set num_threads=1
-tran 10n 26.5u 0 50n
-meas tran ivdd0 avg i(vdd) from=12.5u to=13.5u
-meas tran ivddb0 avg i(vddb) from=12.5u to=13.5u
-meas tran ivssb0 avg i(vssb) from=12.5u to=13.5u
-meas tran ivdd1 avg i(vdd) from=19u to=20u
-meas tran ivddb1 avg i(vddb) from=19u to=20u
-meas tran ivssb1 avg i(vssb) from=19u to=20u
-meas tran ivdd2 avg i(vdd) from=25.5u to=26.5u
-meas tran ivddb2 avg i(vddb) from=25.5u to=26.5u
-meas tran ivssb2 avg i(vssb) from=25.5u to=26.5u
+tran 10n 40u 0 50n
+meas tran ivdd0 avg i(vdd) from=19u to=20u
+meas tran ivddb0 avg i(vddb) from=19u to=20u
+meas tran ivssb0 avg i(vssb) from=19u to=20u
+meas tran ivdd1 avg i(vdd) from=29u to=30u
+meas tran ivddb1 avg i(vddb) from=29u to=30u
+meas tran ivssb1 avg i(vssb) from=29u to=30u
+meas tran ivdd2 avg i(vdd) from=39u to=40u
+meas tran ivddb2 avg i(vddb) from=39u to=40u
+meas tran ivssb2 avg i(vssb) from=39u to=40u
 let supply0 = -1e6*(ivdd0 + ivddb0)
 let supply1 = -1e6*(ivdd1 + ivddb1)
 let supply2 = -1e6*(ivdd2 + ivddb2)

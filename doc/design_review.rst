@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan was reviewed twice before the circuits were drawn up, by reading and arithmetic
-only. Each finding below is kept with its failing case, its severity, what was done about it
-and the run that covers it. Findings DR-1 to DR-9 come from the first review and R2-1 and
-R2-2 from the second. Figures quoted here are from schematic runs of this project, named by
-testbench and corner.
+only, then the first transistor-level buffer was reviewed from its runs, and the revised plan
+once more by reading. Each finding below is kept with its failing case, its severity, what
+was done about it and the run that covers it. Findings DR-1 to DR-9 come from the first
+review, R2-1 and R2-2 from the second, RV-1 to RV-7 from the review of the first buffer and
+RP-1 to RP-5 from the review of the revised plan. Figures for DR-1 to R2-2 are from schematic
+runs. Figures for RV-1 to RP-5 are from runs of the extracted core with the schematic bias,
+trim DAC and switches (`signoff sim` on the commit that switched in the extracted core), unless
+a row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +97,104 @@ testbench and corner.
      - Settling and phase margin bind on the extracted core at every corner, but the rows are
        judged on the schematic, so wiring capacitance in A1 could hide a missed margin.
      - serious
-     - Not built yet. The core is not drawn yet. Once it is, settle and stability must run
-       on the extracted buffer_core with schematic bias, trim DAC and switches at all five
-       corners as binding rows, and the CI time table must carry the extra runs.
-     - pending (extracted_rows)
+     - The core is drawn (layout/buffer_core.py) and buffer_core is listed with its layout in
+       the models configuration, so every testbench runs its extraction (capacitance only).
+       The extraction slowed the 16-column step at tt from 4.63 us (schematic) to 6.76 us.
+     - settle and stability on the extracted core at all five corners
+   * - RV-1
+     - The whole buffer's operating point fails from scratch in cases that differ only in
+       load, voids the static sweep at ss_3v0_m40, every trim sample and the stability runs.
+     - serious
+     - Partly mended. A2 was redesigned with no cross or idle-clamp loop and keepers of a few
+       nA, A1's boost got keepers on every node, bias_gen's start-up sink was halved (the bias
+       alone failed at the cold corners), and off columns have 1 Gohm returns. The whole
+       buffer then found 39 of 42 schematic operating points at tt from scratch. The three
+       that fail show NaN in every node at the first iteration and pass when both rppd
+       resistors are replaced by ideal ones, so the kit's rppd model at absurd first iterates
+       is suspected. On the extracted core the static sweep still fails at ss_3v0_m40 and
+       needs the transient fallback at ss_3v6_m40 (hysteresis 0.156 mV there).
+     - static (hysteresis_mv, a project row), stability, trim; open in the pending list
+   * - RV-2
+     - phase_margin and booster_phase_margin have figures at 0 columns only.
+     - serious
+     - The stability testbench counts with numbers, carries Tian's two injections on two
+       copies of the buffer so each case costs one operating point, and its figures script
+       refuses a case set that is not exactly 51 A1 and 36 A2 cases. With A2 replaced by a
+       stub, A1's loop gave 69.2 degrees or more over all 51 cases at tt (schematic). With A2
+       in, the run stops at a failed operating point (RV-1), so neither row has a figure yet.
+     - stability at every corner (open)
+   * - RV-3
+     - The rising 16-column step at the cold ss corners settles in about 10 us, because A2's
+       sense reference is left at a rail and A1's boost and A2's drive fall with the PTAT
+       bias.
+     - serious
+     - A2's replica gates couple to their input through capacitors the size of the gate, so a
+       clipped gate trails its input and is pulled back by its own replica. A1's boost acts
+       within 56 to 124 ns at every corner and its limiters are sized for -40 C. The
+       16-column step now settles in 6.76 us at tt and 8.25 us at ss_3v0_m40 on the extracted
+       core (4.63 us at tt on the schematic). The 6.4 us aim is missed at every corner but
+       ff_3v6_105.
+     - settle at every corner (settle_time open at ss_3v0_m40 and ss_3v6_m40)
+   * - RV-4
+     - At 0 columns the full-scale step overshoots by 0.18 V rising and 0.25 V falling.
+     - moderate
+     - A1's boost turns off as the error falls below about 50 mV. The settle testbench prints
+       overshoot_mv for each 0-column step: 2.7 to 29.9 mV at tt and 3.9 to 13.5 mV at
+       ss_3v0_m40.
+     - settle: overshoot_mv
+   * - RV-5
+     - The 10 ms supply ramp stops with "timestep too small" at ss_3v0_m40 and ff_3v6_105.
+     - moderate
+     - Not closed. Both ramps and the dip now complete at tt, ss_3v0_105 and ff_3v6_105, but
+       the startup testbench stops at ss_3v0_m40 (node IB_A2) and ss_3v6_m40.
+     - startup at every corner (open)
+   * - RV-6
+     - CI took 31 minutes, 30 of them in stability runs at signoff's time limit.
+     - moderate
+     - Stability costs one operating point a case, the idle testbench is shorter, the trim
+       testbench walks one DC path. The CI time is measured again in the CI notes.
+     - one whole CI run, timed
+   * - RV-7
+     - The layout fault planned in the input pairs' centroid can move no figure.
+     - moderate
+     - The layout fault is a reordering of the script's floor plan that puts A2's PMOS rows at
+       the far end of the core. LVS and DRC pass it, and lumped estimates of the longer wires
+       on A2's request nodes drop booster_pm_deg at ff_3v6_105 from 61 to 47 degrees. It
+       needs the stability testbench on the extracted core, which stops at RV-1, so the fault
+       is not planted yet.
+     - pending (fault_layout)
+   * - RP-1
+     - With about 1 uA at the edge of A2's dead zone the hand-off to A1's share through Rz lies
+       near 130 mV, so the tail to 5 mV takes 3.8 to 4.5 us.
+     - serious
+     - A2 is proportional past its dead zone through degenerated sensors: 14 to 35 uA at 40 mV
+       and 40 to 94 uA at 60 mV at tt, dead zone 25 to 30 mV and hand-off at 31 to 43 mV
+       (schematic, a2_idle).
+     - a2_idle: dead_zone_mv, handoff_mv; settle at every corner
+   * - RP-2
+     - The trim testbench would take at least 740 s a sample, and the plan's CI table 32
+       minutes.
+     - serious
+     - The trim testbench lays its readings and ranges on one walk of a swept bench source,
+       so only the first point of each temperature starts from scratch. The walk still needs
+       gmin stepping at many points and stops at RV-1.
+     - trim (open), one whole CI run, timed
+   * - RP-3
+     - LVS of the core: A2's NMOS bodies on VSSB cannot be drawn in the common substrate.
+     - serious
+     - booster_a2 takes a VSS port for its NMOS bodies, with sources and sensing on VSSB. The
+       drawn core passes LVS. a2_idle prints the body current (body_na, 0.09 to 1.13 nA at tt
+       and ff_3v6_105, schematic).
+     - buffer_core: lvs; a2_idle
+   * - RP-4
+     - The fallback layout fault (Rz short) never reaches a row, since LVS stops it first.
+     - serious
+     - See RV-7.
+     - pending (fault_layout)
+   * - RP-5
+     - settle.sp probes a device inside A2 by instance name, which extraction renumbers.
+     - serious
+     - A2's current is read through an ammeter at A2OUT, a port, and opposite_charge_pc is the
+       charge at that port against the event once the line is inside its settling band. No
+       testbench probes a device inside buffer_core.
+     - settle on the extracted core
