@@ -1,5 +1,8 @@
 A1 static error, offset, open-loop gain and trim step as a follower
 
+* The core is listed as drawn, so its amplifier comes in here for the block testbench.
+.include circuits/amp_a1.sp
+
 * one follower: bias, trim currents, Rz and a one-column line
 .subckt a1_follower VDD VIN OUT params: itrima=480n itrimb=450n
 RS VIN INP 20k

@@ -1,5 +1,8 @@
 A1 loop gain, follower broken at INN by a series voltage injection
 
+* The core is listed as drawn, so its amplifier comes in here for the block testbench.
+.include circuits/amp_a1.sp
+
 .param vswitch={vdd-0.9}
 
 * one follower: bias and trim at code 16, Rz and the line load

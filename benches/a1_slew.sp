@@ -1,5 +1,8 @@
 A1 slew rate into Rz and 16 columns, overshoot at 0 columns, and quiescent supply current
 
+* The core is listed as drawn, so its amplifier comes in here for the block testbench.
+.include circuits/amp_a1.sp
+
 .param vlow=0.3 vhigh={vdd-0.3}
 
 VDD vdd 0 {vdd}

@@ -1,5 +1,8 @@
 booster_a2 current at a settled output, line at 0.2 V, VDD/2 and VDD-0.2 V, and its DC transfer
 
+* The core is listed as drawn, so its booster comes in here for the block testbench.
+.include circuits/booster_a2.sp
+
 .param sel=1
 .param level={sel == 0 ? 0.2 : sel == 1 ? vdd/2 : vdd-0.2}
 .param start={sel == 2 ? level-0.2 : level+0.2}

@@ -1,5 +1,8 @@
 booster_a2 loop gain broken at A2OUT, held conducting by a bench current
 
+* The core is listed as drawn, so its booster comes in here for the block testbench.
+.include circuits/booster_a2.sp
+
 .param sel=1 ncol=1 target=10u
 .param level={sel == 0 ? 0.3 : sel == 1 ? vdd/2 : vdd-0.3}
 .param rcol={3k/max(ncol, 1e-3)} ccol={30p*max(ncol, 1e-3)}

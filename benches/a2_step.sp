@@ -1,5 +1,8 @@
 booster_a2 full-scale steps from a stand-in A1 through Rz into 0, 1 and 16 columns
 
+* The core is listed as drawn, so its booster comes in here for the block testbench.
+.include circuits/booster_a2.sp
+
 .param ncol=1
 .param rcol={3k/max(ncol, 1e-3)} ccol={30p*max(ncol, 1e-3)}
 .param lo=0.3 hi={vdd-0.3} ramp={(vdd-0.6)/3e6}

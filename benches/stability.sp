@@ -11,7 +11,9 @@ VSSB vssb 0 0
 * GAMMA TAP
 VTAP tap 0 0.3
 
-* TRIM CODE 16
+* TRIM CODE
+* Code 16 unless a run sets trim_code (the crossings run codes 0 and 31).
+.param trim_code=16
 VT1 trimhi 0 {vdd}
 
 * SELECT
@@ -47,11 +49,16 @@ VHOLD hold 0 0
 + s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
 RTAP tap vin 20k
 CTAP vin 0 1p   $ estimate of the tap's wiring to the resistor string
-RT0 t0 0 10k
-RT1 t1 0 10k
-RT2 t2 0 10k
-RT3 t3 0 10k
-RT4 t4 trimhi 10k
+VB0 b0 0 {vdd*(floor(trim_code) - 2*floor(trim_code/2))}
+VB1 b1 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+VB2 b2 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+VB3 b3 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+VB4 b4 0 {vdd*(floor(trim_code/16) - 2*floor(trim_code/32))}
+RT0 t0 b0 10k
+RT1 t1 b1 10k
+RT2 t2 b2 10k
+RT3 t3 b3 10k
+RT4 t4 b4 10k
 XDUT vin fb a1out a2out out t0 t1 t2 t3 t4 vdd vddb 0 vssb ilmrefbuffer_open
 
 * Each break is a zero-volt source from the driving side to the driven side, with a
