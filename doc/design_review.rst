@@ -27,8 +27,8 @@ a row says schematic.
      - A1 has a slew boost that adds tail current only beyond about 80 mV of input, so it is
        off at balance. The settle testbench runs in CI at every corner, ss_3v6_m40 included.
        The model that takes min(SR_A1, I_A2/C_L) is not built yet.
-     - settle at all five corners (function_typical met at 7.55 us; settle_time open, the
-       rising 16-column step does not settle in 14 us at ss_3v0_m40 and ss_3v6_m40)
+     - settle at all five corners on the extracted core (function_typical met at 6.76 us;
+       settle_time open at 8.25 us, ss_3v0_m40)
    * - DR-2
      - Breaking A2's loop at its sense input leaves a second, positive loop closed through Rz
        and A1OUT, and reads a good margin on a ringing buffer.
@@ -40,13 +40,14 @@ a row says schematic.
      - At 0 and 1 column A2 fires on a small step and overshoots past the opposite threshold,
        so that the other half wakes and a limit cycle follows.
      - serious
-     - A2 is proportional beyond its dead zone, with a Miller capacitor from A2OUT to each
-       output gate as its dominant pole, cross clamps and idle clamps on the idle half. The
-       settle testbench runs 0, 1, 4 and 16 columns and reads the drain current of A2's idle
-       output device after every event (opposite_charge_pc, limit 1 pC). The idle testbench
-       turns SEL off to leave 0 columns.
-     - settle (booster_opposite_charge, 0.12 pC worst), idle; stability (booster_pm_deg at 0
-       to 16 columns) is open, the testbench does not complete yet
+     - A2 is proportional beyond its dead zone, with a Miller capacitor and zero resistor
+       from A2OUT to each output gate as its dominant pole, and a feed-forward idle clamp on
+       each half. The settle testbench runs 0, 1, 4 and 16 columns and reads the charge at
+       A2OUT against each event once the line has settled (opposite_charge_pc, limit 1 pC).
+       The idle testbench turns SEL off to leave 0 columns.
+     - settle (booster_opposite_charge, open at 1.92 pC on the 0-column rising step at tt),
+       idle; stability (booster_pm_deg at 0 to 16 columns) is open, the testbench stops at a
+       failed operating point
    * - DR-4
      - The trimmed offset over 30 seeds passes at the median but not at 3 sigma.
      - moderate
@@ -107,12 +108,13 @@ a row says schematic.
      - serious
      - Partly mended. A2 was redesigned with no cross or idle-clamp loop and keepers of a few
        nA, A1's boost got keepers on every node, bias_gen's start-up sink was halved (the bias
-       alone failed at the cold corners), and off columns have 1 Gohm returns. The whole
-       buffer then found 39 of 42 schematic operating points at tt from scratch. The three
-       that fail show NaN in every node at the first iteration and pass when both rppd
-       resistors are replaced by ideal ones, so the kit's rppd model at absurd first iterates
-       is suspected. On the extracted core the static sweep still fails at ss_3v0_m40 and
-       needs the transient fallback at ss_3v6_m40 (hysteresis 0.156 mV there).
+       alone failed at the cold corners), and off columns have 1 Gohm returns. Of 42
+       schematic operating points a corner, 41 are then found from scratch at tt, 42 at
+       ss_3v0_m40, ss_3v6_m40 and ff_3v6_105 and 39 at ss_3v0_105, but every one only after
+       gmin stepping, and the failing cases move with any small edit of A2, Rz or the bias.
+       On the extracted core the static sweep fails at both cold ss corners. The kit's models
+       have no step limiting, and A1's current-switch point holds most failures, which is
+       where the work goes next.
      - static (hysteresis_mv, a project row), stability, trim; open in the pending list
    * - RV-2
      - phase_margin and booster_phase_margin have figures at 0 columns only.

@@ -3,8 +3,10 @@
 ilmrefbuffer is a trimmed gamma reference buffer for the source driver of a TFT-LCD panel, on
 IHP SG13G2 with sg13_hv devices only. It drives one gamma tap onto the reference line of the
 driver, which reaches 0 to 16 columns of 30 pF each through the DAC's own transmission-gate
-selection switches, so its load runs from nothing to 480 pF. It settles a full-scale step
-within 5 mV in 8 us from 3.0 to 3.6 V and -40 to 105 C.
+selection switches, so its load runs from nothing to 480 pF. Its target is to settle a
+full-scale step within 5 mV in 8 us from 3.0 to 3.6 V and -40 to 105 C, with a trimmed offset
+within 3 mV and 60 uA of quiescent current. The table below says which of these figures the
+design reaches today and at which corners.
 
 The buffer follows Section 3 of *New Charge-Recycling Structure and Driving Scheme for TFT-LCD
 Source-Driver IC Application* (Lu, Hsu, Liao and Chen). A single rppd resistor Rz at the output
@@ -25,45 +27,57 @@ VIN ──►(+) A1 ──────────┬─────────
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from one `signoff run
-signoff/ilmrefbuffer.toml` in a clean clone at the commit that added doc/ci_time.md, over the
-five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and -40 C, 3.0 V and
-105 C; ff at 3.6 V and 105 C) and 30 fixed mismatch seeds where a row asks for them.
+Figures are from one whole `signoff run` of both configurations in a clean clone at the
+commit that lists the open rows (d6fa0d1), over the five corners of the specification (tt;
+ss at 3.0 V and -40 C, 3.6 V and -40 C, 3.0 V and 105 C; ff at 3.6 V and 105 C) and 30 fixed
+mismatch seeds where a row asks for them. The core (A1, A2 and Rz) is drawn, so every
+testbench runs its extracted netlist (capacitance only) with the schematic bias, trim DAC and
+switches. Figures marked schematic come from block testbenches without the drawing. The margin
+is taken against the limit at the worst corner.
 
-| row | limit | figure | status |
-|---|---|---|---|
-| function_typical, settling at tt, 16 events from 0 to 16 columns | 8 us | 7.55 us | met |
-| settle_time, the same at every corner | 8 us | not settled within 14 us at ss_3v0_m40 and ss_3v6_m40 (rising step, 16 columns); 7.92 us at ss_3v0_105 | open |
-| settle_time_stretch | 5 us | 7.55 us at tt | stretch, missed |
-| phase_margin, A1's loop | 50 deg | no valid figure (testbench fault, see below) | open |
-| booster_phase_margin, A2's loop | 50 deg | no valid figure (testbench fault) | open |
-| bias_startup | 20 us | 8.40 us worst of tt, ss_3v6_m40, ss_3v0_105; the 10 ms ramp stops in ngspice at ss_3v0_m40 and ff_3v6_105 | open |
-| static_error | 1.5 mV | 0.099 mV worst of four corners; the operating point fails at ss_3v0_m40 | open |
-| trimmed_offset, held_offset, trim_range | 3 mV, 5 mV, 0 mV | not measured, an operating point fails in every seed | open |
-| quiescent_current, tt | 60 uA | 49.3 uA | met |
-| booster_idle_current, every corner | 0.5 uA | 0.223 uA (ff_3v6_105) | met |
-| booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.235 uA (ff_3v6_105) | met |
-| booster_opposite_charge (project row) | 1 pC | 0.119 pC (ff_3v6_105) | met |
-| startup_branch_current (project row) | 0.1 uA | 2.2e-07 uA where the testbench completes | open |
-| model_agreement | 15 % | the model is not built yet | open |
+| row | limit | figure, worst corner | margin | from | status |
+|---|---|---|---|---|---|
+| function_typical, 16 events from 0 to 16 columns at tt | 8 us | 6.76 us | 15 % | extracted | met |
+| settle_time, the same at every corner | 8 us | 8.25 us at ss_3v0_m40, 8.18 us at ss_3v6_m40 (rising 16-column step) | -3 % | extracted | open |
+| settle_time_stretch | 5 us | 8.25 us at ss_3v0_m40 | | extracted | stretch, missed |
+| phase_margin, A1's loop | 50 deg | no figure, the testbench stops at a failed operating point; 67.8 deg or more in a1_loop at tt (schematic) | | | open |
+| booster_phase_margin, A2's loop | 50 deg | no figure from the system testbench; 49.0 deg at ss_3v6_m40 in a2_loop (schematic) | | | open |
+| bias_startup | 20 us | 8.87 us at ss_3v0_105; the testbench stops at ss_3v0_m40 and ss_3v6_m40 | | extracted | open |
+| startup_branch_current (project row) | 0.1 uA | 1.6e-06 uA at ff_3v6_105; no figure at the two cold ss corners | | extracted | open |
+| static_error | 1.5 mV | 0.097 mV at ff_3v6_105; the operating point fails at ss_3v0_m40 and ss_3v6_m40 | | extracted | open |
+| static_hysteresis (project row) | 0.05 mV | 8.4e-05 mV at ss_3v0_105; no figure at the two cold ss corners | | extracted | open |
+| trimmed_offset, held_offset, trim_range | 3 mV, 5 mV, 0 mV | no sample completes the trim walk (operating point); trim reach -15.65 to +15.17 mV at tt | | extracted | open |
+| quiescent_current, tt | 60 uA | 49.0 uA | 18 % | extracted | met |
+| booster_idle_current, every corner | 0.5 uA | 0.217 uA at ff_3v6_105 | 57 % | extracted | met |
+| booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.236 uA at ff_3v6_105, seed 14 | 53 % | extracted | met |
+| booster_opposite_charge (project row) | 1 pC | 1.92 pC at tt (rising 0-column step) | | extracted | open |
+| model_agreement | 15 % | the model is not built yet | | | open |
+| core_area (drawn core's own row) | 106000 um2 | 86815 um2 | 18 % | layout | met |
+| core_quiescent (drawn core's own row) | 60 uA | 37.3 uA at tt | 38 % | extracted | met |
 
-The planted fault (A2's built-in offset reversed) is caught by booster_idle_current at
-21.6 uA. The run ends `SIGNOFF OPEN` once every open row is listed in signoff/pending. Only
-`SIGNOFF PASS` is signed off, and this design is not.
+The drawn core has zero DRC errors and matches its schematic in LVS. The planted fault (A2's
+built-in offset reversed) needs the core drawn again from the patched netlist, since every
+testbench runs the extraction. The run named above did not yet do that, so its fault check
+failed and it ended `SIGNOFF FAIL`. The fault's entry now draws the layout again, and one
+`signoff sim` of the idle testbench on such a patched and re-drawn copy reads 58.7 uA against
+booster_idle_current's 0.5 uA at tt. With that, every item that fails is listed in
+signoff/pending, so the run should end `SIGNOFF OPEN`. Only `SIGNOFF PASS` is
+signed off, and this design is not.
 
-The whole buffer does its job at the typical corner. What holds the other rows open is mostly
-ngspice failing to find the buffer's DC operating point from scratch (the static, trim and
-stability testbenches) and the slower rising 16-column step since A2's replica boost was taken
-out. The stability testbench also has a fault of its own: its column counter never advances,
-so each case it ran was at 0 columns. doc/failures.md has the details.
+The buffer does its job at the typical corner on the extracted core. What holds most rows open
+is that ngspice does not yet find every DC operating point of the whole buffer from scratch,
+which stops the stability and trim testbenches and the static and startup testbenches at the
+cold ss corners. The rising 16-column step misses 8 us by about 3 % at the cold ss corners,
+where the extraction's wiring on A2 costs about 2 us against the schematic. doc/failures.md
+has the details, and doc/crossings.md the corners that CI does not run.
 
 ## Blocks
 
 | file | subcircuit | contents |
 |---|---|---|
 | circuits/amp_a1.sp | amp_a1 | rail-to-rail folded-cascode amplifier with a current switch, class-AB output, Miller compensation and slew boost |
-| circuits/booster_a2.sp | booster_a2 | class-B booster with a dead zone of ln(3) U_T, wholly on VDDB and VSSB |
-| circuits/buffer_core.sp | buffer_core | A1, A2 and Rz, the core that will be drawn |
+| circuits/booster_a2.sp | booster_a2 | class-B booster with a dead zone of 25 to 37 mV and proportional drive past it, wholly on VDDB and VSSB |
+| circuits/buffer_core.sp | buffer_core | A1, A2 and Rz, the drawn core (layout/buffer_core.py) |
 | circuits/bias_gen.sp | bias_gen | weak-inversion beta multiplier with a DC-sensing start-up and current outputs |
 | circuits/trim_dac.sp | trim_dac | 5-bit binary current steering into A1's folding nodes, about 1 mV a step |
 | circuits/column_switch.sp | column_switch | the DAC's transmission gate with its own inverter |
@@ -82,22 +96,24 @@ so each case it ran was at 0 columns. doc/failures.md has the details.
 
 ## Getting started
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`, the
-project's sign-off command (read `signoff help`). Only `SIGNOFF PASS` on the last line of a
+The project needs ngspice 45, KLayout, Magic and Netgen, the IHP SG13G2 kit under `$PDK_ROOT`
+and `signoff`, the project's sign-off command (read `signoff help`). Only `SIGNOFF PASS` on the last line of a
 `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in
 signoff/pending, which the test run prints.
 
 Each of the two commands below does its own set-up on a fresh machine (a Python environment
-under build/ from requirements.txt):
+under build/ from requirements.txt, and the drawn core in build/layout/):
 
 ```
 make settle        # the main testbench, full-scale steps and line changes at the typical corner
-make test          # the Python tests, then signoff run on signoff/ilmrefbuffer.toml, then the open items
+make test          # the Python tests, signoff run on signoff/buffer_core.toml and signoff/ilmrefbuffer.toml, the open items
 ```
 
 `make BENCH CORNER=NAME` runs any testbench at one corner without mismatch (settle, stability,
 static, idle, startup, trim, and the block testbenches a1_loop, a1_dc, a1_slew, a2_step,
-a2_idle, a2_loop, bias_gen, bias_startup, trim_dac, column_switch).
+a2_idle, a2_loop, bias_gen, bias_startup, trim_dac, column_switch). `make layout` writes the
+core's GDS from layout/buffer_core.py, and `make crossings` runs the block testbenches at the
+corners that CI does not run and the static and stability testbenches at trim codes 0 and 31.
 
 ## Trim
 
@@ -105,10 +121,13 @@ The production trim routine is `ilmrefbuffer.trim`. The tester reads the output 
 0.3 V and VDD-0.3 V for each of the 32 codes at 27 C, and the routine keeps the code whose
 worse offset of the two is smallest. A missing, duplicated, non-numeric or out-of-range
 reading is refused with a message. The trim testbench runs the same routine on each mismatch
-sample inside one ngspice process.
+sample inside one ngspice process, with every reading on one DC walk of the code, the tap and
+the supply.
 
 ## Documents
 
 - doc/design_review.rst, the findings of the design review and the runs that cover them
 - doc/failures.md, the design failures met so far, with cause and fix
 - doc/ci_time.md, the CPU time of each testbench and of a whole CI run
+- doc/crossings.md, the corners and trim codes that CI does not run
+- doc/plots/buffer_core_layout.png, the drawn core (drawn by layout/plot_layout.py)

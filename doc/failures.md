@@ -92,10 +92,55 @@ three recorded attempts stay in signoff/pending with their best figure.
   columns went from 4.9 to 7.5 us at tt, since a replica gate left at a rail by a large step
   now returns at its own 10 nA. A current-limited pull (a linear loop with a defined pole)
   is the planned way back to the faster figure.
+- **Replica gate left at a rail after a full-scale step.** The 2 pF gate capacitors held
+  the clipped charge, so the sensor stayed off for tens of microseconds and the rising
+  16-column step took 8.6 us on a2_step at tt. The capacitors are now about the size of the
+  gate (9 um x 9 um), so a clipped gate trails its input and its own replica diode pulls it
+  back. a2_step now gives 3.68 and 3.97 us at tt (schematic).
+- **rppd resistors inside A2 stopped the whole buffer's operating point with NaN,** both as
+  sensor degeneration and as a Miller zero resistor that carries no DC current, while ideal
+  resistors in the same place converged. They were replaced by MOS transmission gates.
+- **Diode-connected output gates relax as C nUT/t after an event,** about 4 uA of output
+  1 us later, which overshot at the cold corners. A fast idle clamp (small YP and YN nodes,
+  25 nA pull) fixed it. A linear idle clamp of about 10 uA let 10 to 14 pC of opposite charge
+  through at 0 columns, so the clamp stays switch-like.
+- **Weak-inversion mirrors at L = 0.5 um were off by up to 2.4 times from DIBL,** and the
+  output mirror went into triode at OUT = 0.3 V. The outputs are L = 1 um now and the
+  low-range sink gain was raised.
 - **A 1:500 output mirror was unstable,** and a turn-off detector gave near-zero margin at
   10 uA. Both were dropped for a 1:100 mirror.
 
+## Drawn core
+
+- **Miller capacitor top plate left open.** On the larger cmim PCells the TopMetal1 plate
+  sits 0.47 um inside the MIM edge, so a tab drawn to the MIM edge missed it (LVS) and broke
+  MIM.e and TM1.b. The script reads the plate box from the PCell now.
+- **Tap strip contact past its Metal1** (Cnt.h, M1.c). The contact loop is shorter.
+- **Wiring of 4 pF from trunks at the left edge.** Trunks now run near the middle of each
+  net's straps and rows are packed first-fit, which gave 3.06 pF of wiring and 88600 um2.
+- **A2's 10.8 pF Miller capacitors broke MIM.g,** which allows at most 5625 um2 a device.
+  Each is two devices in the schematic now.
+- **The extraction slowed the 16-column step** from 4.63 us (schematic) to 6.76 us at tt. A2's
+  request nodes carry 25 to 51 fF of wiring, and its loop margin moves with them.
+
 ## Testbenches and integration
+
+- **Whole-buffer operating point still fails in some cases.** Every from-scratch operating
+  point of the whole buffer needs dynamic gmin stepping, since the first Newton attempt gives
+  NaN in every node, in passing cases too. Of 42 schematic cases a corner (tap at 0.3 V, the
+  switch point and VDD-0.3 V, 0 and 16 columns, bench currents up to 1.5 mA at OUT), 41 pass
+  at tt, 42 at ss_3v0_m40, ss_3v6_m40 and ff_3v6_105, and 39 at ss_3v0_105. Which cases fail
+  moves with any small edit (Rz's body, Rz in two pieces, the bias start-up's sizes, ideal
+  resistors in place of both rppd, clamp diodes across Rz), so no single node or device was
+  found. bias_gen alone shows the same first NaN, which goes away when its start-up kick
+  device is widened or its pull-up chain shortened. The kit's PSP and r3_cmc models have no
+  step limiting, and an rppd's conductance falls to zero beyond about 1e5 V, so unlimited
+  Newton steps are suspected. Nine of the thirteen failures seen were at the tap at VDD-0.9 V,
+  A1's current-switch point, which is the next place to look. Not mended (see
+  signoff/pending).
+- **The idle testbench's 6.5 us levels were too short at the cold corners.** The reading at
+  0.2 V fell on the line still settling after power-up and gave 1.66 uA at ss_3v0_m40, against
+  0.074 uA with 10 us levels. The shorter run saved no CPU time, so the 10 us levels are back.
 
 - **Opposite-half charge of 4 to 27 pC at every step.** The first figure integrated A2's
   output current of the wrong sign, which counts the Miller capacitors' displacement current
