@@ -44,8 +44,8 @@ is taken against the limit at the worst corner.
 | booster_phase_margin, A2's loop | 50 deg | no figure from the system testbench; 49.0 deg at ss_3v6_m40 in a2_loop (schematic) | | | open |
 | bias_startup | 20 us | 8.87 us at ss_3v0_105; the testbench stops at ss_3v0_m40 and ss_3v6_m40 | | extracted | open |
 | startup_branch_current (project row) | 0.1 uA | 1.6e-06 uA at ff_3v6_105; no figure at the two cold ss corners | | extracted | open |
-| static_error | 1.5 mV | 0.097 mV at ff_3v6_105; the operating point fails at ss_3v0_m40 and ss_3v6_m40 | | extracted | open |
-| static_hysteresis (project row) | 0.05 mV | 8.4e-05 mV at ss_3v0_105; no figure at the two cold ss corners | | extracted | open |
+| static_error | 1.5 mV | 0.097 mV at ff_3v6_105; the operating point fails at ss_3v0_m40 and needs the transient fallback at ss_3v6_m40 | | extracted | open |
+| static_hysteresis (project row) | 0.05 mV | 0.156 mV at ss_3v6_m40 (transient fallback); no figure at ss_3v0_m40 | | extracted | open |
 | trimmed_offset, held_offset, trim_range | 3 mV, 5 mV, 0 mV | no sample completes the trim walk (operating point); trim reach -15.65 to +15.17 mV at tt | | extracted | open |
 | quiescent_current, tt | 60 uA | 49.0 uA | 18 % | extracted | met |
 | booster_idle_current, every corner | 0.5 uA | 0.217 uA at ff_3v6_105 | 57 % | extracted | met |
