@@ -60,7 +60,8 @@ built-in offset reversed) needs the core drawn again from the patched netlist, s
 testbench runs the extraction. The run named above did not yet do that, so its fault check
 failed and it ended `SIGNOFF FAIL`. The fault's entry now draws the layout again, and one
 `signoff sim` of the idle testbench on such a patched and re-drawn copy reads 58.7 uA against
-booster_idle_current's 0.5 uA at tt. With that, every item that fails is listed in
+booster_idle_current's 0.5 uA at tt, and a one-corner configuration with only that row and
+the fault's entry passes signoff's fault check. With that, every item that fails is listed in
 signoff/pending, so the run should end `SIGNOFF OPEN`. Only `SIGNOFF PASS` is
 signed off, and this design is not.
 
