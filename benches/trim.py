@@ -38,17 +38,18 @@ class Walk:
     def last(self):
         return self.points[-1]
 
-    def move(self, vdd=None, tap=None, code=None, tag=None, step=MOVE_STEP):
-        """Go to a new supply or tap in steps no larger than step; tag the last point."""
+    def move(self, vdd=None, tap=None, code=None, step=MOVE_STEP):
+        """Go to a new supply, tap or code, with supply and tap in steps no larger than step."""
         v0, t0, c0, _ = self.last
         v1 = v0 if vdd is None else vdd
         t1 = t0 if tap is None else tap
         c1 = c0 if code is None else code
+        if (v1, t1, c1) == (v0, t0, c0):
+            return
         count = max(1, int(np.ceil(max(abs(v1 - v0), abs(t1 - t0)) / step - 1e-9)))
         for k in range(1, count + 1):
             fraction = k / count
-            self.points.append((v0 + (v1 - v0) * fraction, t0 + (t1 - t0) * fraction, c1,
-                                tag if k == count else None))
+            self.points.append((v0 + (v1 - v0) * fraction, t0 + (t1 - t0) * fraction, c1, None))
 
     def code_walk(self, codes, tag):
         """Step the code through codes, tagging each whole code with (tag, code)."""
