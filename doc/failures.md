@@ -138,6 +138,14 @@ three recorded attempts stay in signoff/pending with their best figure.
   Newton steps are suspected. Nine of the thirteen failures seen were at the tap at VDD-0.9 V,
   A1's current-switch point, which is the next place to look. Not mended (see
   signoff/pending).
+- **The planted fault was not caught once the core was extracted.** The fault patches A2's
+  netlist, but every testbench simulated the layout drawn before the patch, so the whole run
+  at d6fa0d1 ended `SIGNOFF FAIL` on the fault check. The fault's entry now runs `make layout`
+  in the patched copy, and a one-corner check of it passes.
+- **Block testbenches of A1 and A2 lost their subcircuits** once the core was listed as drawn,
+  since signoff then supplies only the extracted core. They include amp_a1.sp or booster_a2.sp
+  themselves now.
+- **ngspice's .param has no round().** The static testbench uses floor(x + 0.5).
 - **The idle testbench's 6.5 us levels were too short at the cold corners.** The reading at
   0.2 V fell on the line still settling after power-up and gave 1.66 uA at ss_3v0_m40, against
   0.074 uA with 10 us levels. The shorter run saved no CPU time, so the 10 us levels are back.
