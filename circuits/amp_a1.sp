@@ -32,6 +32,9 @@ XM4 FUL INN TAILN VSS sg13_hv_nmos w=200u l=1u ng=20 as=58p ad=58p ps=400.58u pd
 XMSW SWD VCP TAILP TAILP sg13_hv_pmos w=20u l=0.5u ng=2 as=5.8p ad=5.8p ps=40.58u pd=40.58u
 XMSD SWD SWD VSS VSS sg13_hv_nmos w=18u l=6u ng=9 as=5.22p ad=5.22p ps=36.58u pd=36.58u ; long L against Vds error
 XMTN TAILN SWD VSS VSS sg13_hv_nmos w=14u l=6u ng=7 as=4.06p ad=4.06p ps=28.58u pd=28.58u ; 7/9 = n_N/n_P at these densities
+* The keeper holds the switch diode on 10 nA while the PMOS pair takes the whole tail at a low
+* input, so that SWD, SWX and TAILN carry a defined current there instead of resting on leakage.
+XKSW SWD IBP VDD VDD sg13_hv_pmos w=0.4u l=40u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; 10 nA, 1/100 of the reference
 
 * The NMOS pair current is added back at the upper folding nodes, so the summing branches
 * keep the same current in both input regions and the output quiescent current stays put.

@@ -26,12 +26,12 @@ XM2H N2D VBN N2S VSS sg13_hv_nmos w=10u l=2u ng=1 as=2.9p ad=2.9p ps=20.58u pd=2
 XRS N2S VSS VSS rppd w=1u l=169u b=0 m=1 ; n UT ln(4) over 1 uA, about 44 kohm
 
 * START-UP
-* The pull-up chain is always on and XMSS holds SU low once the core runs, so XMSU
-* is off after start. It senses the core at DC, so a slow ramp or a dip restarts it.
-XMSP1 SP1 VSS VDD VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; four in series give about 0.15 uA
-XMSP2 SP2 VSS SP1 VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMSP3 SP3 VSS SP2 VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
-XMSP4 SU VSS SP3 VDD sg13_hv_pmos w=0.3u l=50u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u
+* The pull-up is always on and XMSS holds SU low once the core runs, so XMSU is off
+* after start. It senses the core at DC, so a slow ramp or a dip restarts it. The
+* pull-up is one long device: the inner nodes of a chain of four rested on so little
+* current that the operating point search lost the start-up there and stopped at ss,
+* 3.0 V, 105 C.
+XMSP SU VSS VDD VDD sg13_hv_pmos w=0.3u l=200u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; about 0.15 uA, one device with no inner nodes
 XMSS SU VBN VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=2.9p ad=2.9p ps=20.58u pd=20.58u ; sinks 0.5 uA, three times the pull-up
 XMSU VBP SU VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; a few uA of kick, pA when off
 

@@ -106,15 +106,19 @@ a row says schematic.
      - The whole buffer's operating point fails from scratch in cases that differ only in
        load, voids the static sweep at ss_3v0_m40, every trim sample and the stability runs.
      - serious
-     - Partly mended. A2 was redesigned with no cross or idle-clamp loop and keepers of a few
-       nA, A1's boost got keepers on every node, bias_gen's start-up sink was halved (the bias
-       alone failed at the cold corners), and off columns have 1 Gohm returns. Of 42
-       schematic operating points a corner, 41 are then found from scratch at tt, 42 at
-       ss_3v0_m40, ss_3v6_m40 and ff_3v6_105 and 39 at ss_3v0_105, but every one only after
-       gmin stepping, and the failing cases move with any small edit of A2, Rz or the bias.
-       On the extracted core the static sweep fails at both cold ss corners. The kit's models
-       have no step limiting, and A1's current-switch point holds most failures, which is
-       where the work goes next.
+     - Mended in the circuit for the static testbench. A2 was redesigned with no cross or
+       idle-clamp loop, A1's boost got keepers on every node, and off columns have 1 Gohm
+       returns. Two causes were then found by solving each point with a 1e15 ohm and a 1e13
+       ohm shunt on every node and listing the nodes that moved: A1's current-switch branch
+       (SWD, SWX, TAILN) rested on leakage whenever the PMOS pair took the whole tail, and
+       bias_gen's four-device start-up chain lost its current to the gmin-stepping shunts at
+       ss, 3.0 V, 105 C. A 10 nA keeper on SWD and a one-device pull-up mend both (see the
+       design failures). The schematic core then finds every point from 0.2 V to VDD-0.2 V
+       in 0.1 V steps at all five corners without the transient fallback, and the static
+       testbench on the extracted core gives hysteresis_mv of 1.1e-05 mV at tt, 6.5e-05 mV
+       at ss_3v0_m40, 6.1e-05 mV at ss_3v6_m40, 3.2e-06 mV at ss_3v0_105 and 4.0e-06 mV at
+       ff_3v6_105 with no fallback note (signoff sim, one
+       corner each, no mismatch). Stability and trim are not rerun yet.
      - static (hysteresis_mv, a project row), stability, trim; open in the pending list
    * - RV-2
      - phase_margin and booster_phase_margin have figures at 0 columns only.

@@ -35,10 +35,12 @@ def group(*names):
 
 FLOOR = [
     ("XA2", "nmos", [
-        [group("XR2A", "XR2B", "XS2", "XR2C"), group("XR3A", "XR3B", "XS3", "XR3C")],
+        [group("XRLA", "XRLB", "XSLA", "XRLC", "XSLB", "XRLD", "XRLE"),
+         group("XRKLA", "XRKLB", "XSKLA", "XRKLC", "XSKLB", "XRKLD", "XRKLE")],
         "auto"]),
     ("XA2", "pmos", [
-        [group("XR1A", "XR1B", "XS1", "XR1C"), group("XR4A", "XR4B", "XS4", "XR4C")],
+        [group("XRHA", "XRHB", "XSHA", "XRHC", "XSHB", "XRHD", "XRHE"),
+         group("XRKHA", "XRKHB", "XSKHA", "XRKHC", "XSKHB", "XRKHD", "XRKHE")],
         "auto"]),
     ("XA2", "cap", ["auto"]),
     ("", "res", ["auto"]),
@@ -161,9 +163,9 @@ def split(total, count):
 
 def build_group(spec, block):
     style, names, unit = spec
-    names = [block + "." + n for n in names if block + "." + n in devices]
-    if not names:
-        return [], []
+    unknown = [n for n in names if block + "." + n not in devices]
+    assert not unknown, "floor plan names devices that %s does not have: %s" % (block, unknown)
+    names = [block + "." + n for n in names]
     if style == "group":
         order = [(n, devices[n]["ng"]) for n in names]
     else:

@@ -44,15 +44,15 @@ is taken against the limit at the worst corner.
 | booster_phase_margin, A2's loop | 50 deg | no figure from the system testbench; 49.0 deg at ss_3v6_m40 in a2_loop (schematic) | | | open |
 | bias_startup | 20 us | 8.87 us at ss_3v0_105; the testbench stops at ss_3v0_m40 and ss_3v6_m40 | | extracted | open |
 | startup_branch_current (project row) | 0.1 uA | 1.6e-06 uA at ff_3v6_105; no figure at the two cold ss corners | | extracted | open |
-| static_error | 1.5 mV | 0.097 mV at ff_3v6_105; the operating point fails at ss_3v0_m40 and needs the transient fallback at ss_3v6_m40 | | extracted | open |
-| static_hysteresis (project row) | 0.05 mV | 0.156 mV at ss_3v6_m40 (transient fallback); no figure at ss_3v0_m40 | | extracted | open |
+| static_error | 1.5 mV | 0.097 mV at ff_3v6_105 (signoff sim static, one corner a run, working tree after the keeper and start-up fixes) | 94 % | extracted | met |
+| static_hysteresis (project row) | 0.05 mV | 6.5e-05 mV at ss_3v0_m40 (same runs), no transient fallback at any corner | 99 % | extracted | met |
 | trimmed_offset, held_offset, trim_range | 3 mV, 5 mV, 0 mV | no sample completes the trim walk (operating point); trim reach -15.65 to +15.17 mV at tt | | extracted | open |
 | quiescent_current, tt | 60 uA | 49.0 uA | 18 % | extracted | met |
 | booster_idle_current, every corner | 0.5 uA | 0.217 uA at ff_3v6_105 | 57 % | extracted | met |
 | booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.236 uA at ff_3v6_105, seed 14 | 53 % | extracted | met |
 | booster_opposite_charge (project row) | 1 pC | 1.92 pC at tt (rising 0-column step) | | extracted | open |
 | model_agreement | 15 % | the model is not built yet | | | open |
-| core_area (drawn core's own row) | 106000 um2 | 86815 um2 | 18 % | layout | met |
+| core_area (drawn core's own row) | 106000 um2 | 90581 um2 (signoff run on the core's configuration, working tree of this change) | 15 % | layout | met |
 | core_quiescent (drawn core's own row) | 60 uA | 37.3 uA at tt | 38 % | extracted | met |
 
 The drawn core has zero DRC errors and matches its schematic in LVS. The planted fault (A2's

@@ -190,3 +190,20 @@ three recorded attempts stay in signoff/pending with their best figure.
   from scratch, and one of the 32 fails in every seed. Walking the supply and the tap along
   one DC path (so that no point starts from scratch) was tried and was too slow, because
   ngspice still fell back to gmin stepping at points of that path.
+- **Operating point resting on leakage in A1's current switch.** With the tap below the NMOS
+  pair's threshold, the PMOS pair takes the whole tail, the switch branch SWD carries no
+  current, and TAILN, SWD and SWX were held only by leakage. The operating point then moved
+  by up to 1.1 V when a 1e15 ohm or a 1e13 ohm shunt was put on every node, and ngspice's
+  search failed at the last step of gmin stepping. Fix: a 10 nA keeper on SWD (XKSW).
+  Shown by comparing the operating point with the two shunts over 0.2 V to VDD-0.2 V at
+  ss, 3.0 V, -40 C and ss, 3.0 V, 105 C on the schematic core: no node moves by more than
+  10 mV after the fix.
+- **Bias start-up lost along the gmin path at ss, 3.0 V, 105 C.** The four-device pull-up
+  chain of the start-up had inner nodes that carried only 0.09 uA, so the shunts that gmin
+  stepping adds took its current, the start-up let go with the core at a third of its
+  current, and the search jumped between two branches. Fix: one 0.3/200 um pull-up with no
+  inner nodes, same current. Schematic core after both fixes, 1 column, tap in 0.1 V steps
+  from 0.2 V to VDD-0.2 V: every operating point found without the transient fallback at
+  tt, ss_3v0_m40, ss_3v6_m40, ss_3v0_105 and ff_3v6_105 (one by source stepping, at 1.9 V
+  at ss_3v0_105, the rest by gmin stepping). The extracted core and the benches are not
+  rerun yet with these fixes.
