@@ -3,6 +3,13 @@ ilmrefbuffer stability: A1's loop broken at FB, A2's loop broken at A2OUT, by Ti
 .include circuits/ilmrefbuffer.sp
 .include benches/column_line.sp
 
+* SOLVER
+* Each case solves the whole buffer from scratch. At a few exact points gmin stepping missed
+* the solution and ngspice fell back to a transient, while a 1e-15 S shunt on any one node
+* converged. A 1e15 ohm shunt on every node carries at most 3.6 fA, and the operating point
+* moves by less than 0.5 mV from 1e15 to 1e13 ohm.
+.option rshunt=1e15
+
 * SUPPLIES
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}

@@ -36,13 +36,13 @@ XLINE out vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 130u 0 200n
+tran 20n 130u 0 50n
 let startup_branch = @n.xdut.xopen.xbias.xmsu.nsg13_hv_nmos[ids]
 wrdata startup_fast.txt v(vdd) v(vin) v(xline.col15) startup_branch
 alterparam ramp=10m
 alterparam dipped=0
 reset
-tran 1u 10.05m 0 20u
+tran 1u 10.05m 0 1u
 let startup_branch = @n.xdut.xopen.xbias.xmsu.nsg13_hv_nmos[ids]
 wrdata startup_slow.txt v(vdd) v(vin) v(xline.col15) startup_branch
 .endc

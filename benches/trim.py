@@ -212,7 +212,9 @@ def main():
 
     walks = plan(nominal_vdd)
     deck = folder / "trim_run.sp"
-    deck.write_text(f"ilmrefbuffer trim\n.include {header}\n.include {netlist}\n{sources(walks)}"
+    # Under KLU the walk's gmin steps print singular-matrix warnings, which the session takes
+    # as failures, so the walk keeps ngspice's sparse solver.
+    deck.write_text(f"ilmrefbuffer trim\n.include {header}\n.option sparse\n.include {netlist}\n{sources(walks)}"
                     f".include {ROOT / 'benches' / 'trim.sp'}\n.end\n")
     starts = np.cumsum([0] + [len(walk.points) for walk in walks])
     readings_walk, typical_walk, held_walk = walks

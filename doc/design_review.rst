@@ -27,15 +27,15 @@ a row says schematic.
      - A1 has a slew boost that adds tail current only beyond about 80 mV of input, so it is
        off at balance. The settle testbench runs in CI at every corner, ss_3v6_m40 included.
        The model that takes min(SR_A1, I_A2/C_L) is not built yet.
-     - settle at all five corners on the extracted core (function_typical met at 6.76 us;
-       settle_time open at 8.25 us, ss_3v0_m40)
+     - settle at all five corners on the extracted core (settle_time met, 7.88 us at
+       ss_3v6_m40 on the falling 16-column step)
    * - DR-2
      - Breaking A2's loop at its sense input leaves a second, positive loop closed through Rz
        and A1OUT, and reads a good margin on a ringing buffer.
      - serious
      - A2's output drains have their own port A2OUT in ilmrefbuffer_open. The stability
        testbench breaks A2's loop there by Tian's method, so every A2 loop passes the break.
-     - stability: booster_pm_deg (open: the testbench does not complete yet)
+     - stability: booster_pm_deg (50 degrees or less near 10 uA sinking at 16 columns, open)
    * - DR-3
      - At 0 and 1 column A2 fires on a small step and overshoots past the opposite threshold,
        so that the other half wakes and a limit cycle follows.
@@ -45,22 +45,21 @@ a row says schematic.
        each half. The settle testbench runs 0, 1, 4 and 16 columns and reads the charge at
        A2OUT against each event once the line has settled (opposite_charge_pc, limit 1 pC).
        The idle testbench turns SEL off to leave 0 columns.
-     - settle (booster_opposite_charge, open at 1.92 pC on the 0-column rising step at tt),
-       idle; stability (booster_pm_deg at 0 to 16 columns) is open, the testbench stops at a
-       failed operating point
+     - settle (booster_opposite_charge, open at 1.60 pC at ss_3v0_m40 and 1.10 pC at
+       ff_3v6_105), idle; stability (booster_pm_deg at 0 to 16 columns, open)
    * - DR-4
      - The trimmed offset over 30 seeds passes at the median but not at 3 sigma.
      - moderate
      - Input pairs of 200 um2 (NMOS) and 100 um2 (PMOS) per device. The trim testbench runs
        the production routine on 30 seeds.
-     - trim: trimmed_mv, held_mv, range_margin_mv (open: no seed completes yet)
+     - trim: trimmed_mv, held_mv, range_margin_mv over 30 seeds
    * - DR-5
      - Unequal slope factors give the NMOS pair more gm than the PMOS pair, which costs phase
        margin at the top of the range and shrinks the trim step there.
      - moderate
      - The NMOS tail is 7/9 of the PMOS tail (the measured n_N/n_P). The stability testbench
        runs A1's loop at 0.3 V, at the current-switch point and at VDD-0.3 V.
-     - stability: pm_deg at three levels (open: the testbench does not complete yet)
+     - stability: pm_deg at three levels (68.8 degrees or more at tt)
    * - DR-6
      - A signed start-up time reads negative, and a zero-current state after a dip or a
        start-up branch that stays on is never shown.
@@ -118,8 +117,14 @@ a row says schematic.
        testbench on the extracted core gives hysteresis_mv of 1.1e-05 mV at tt, 6.5e-05 mV
        at ss_3v0_m40, 6.1e-05 mV at ss_3v6_m40, 3.2e-06 mV at ss_3v0_105 and 4.0e-06 mV at
        ff_3v6_105 with no fallback note (signoff sim, one
-       corner each, no mismatch). Stability and trim are not rerun yet.
-     - static (hysteresis_mv, a project row), stability, trim; open in the pending list
+       corner each, no mismatch). The trim testbench now completes its samples (sparse solver).
+       The stability testbench still fell back to a transient at two of 87 cases at tt, where
+       any single 1e-15 S shunt converged and a 1e15 or 1e13 ohm shunt on every node moved no
+       node by more than 0.5 mV. With a 1e15 ohm shunt in that testbench all 87 cases at tt
+       converge by gmin stepping, but at ss_3v0_m40 three or four cases still fall back, and
+       which ones moves with the shunt and with any edit.
+     - static (hysteresis_mv, a project row), stability, trim; the stability part is open in
+       the pending list (operating_point)
    * - RV-2
      - phase_margin and booster_phase_margin have figures at 0 columns only.
      - serious
@@ -127,7 +132,8 @@ a row says schematic.
        copies of the buffer so each case costs one operating point, and its figures script
        refuses a case set that is not exactly 51 A1 and 36 A2 cases. With A2 replaced by a
        stub, A1's loop gave 69.2 degrees or more over all 51 cases at tt (schematic). With A2
-       in, the run stops at a failed operating point (RV-1), so neither row has a figure yet.
+       in and the extracted core, all 87 cases complete at tt: A1 68.8 degrees or more, A2
+       50.2 degrees at worst (sinking 10 uA at 16 columns). The cold corners are not complete.
      - stability at every corner (open)
    * - RV-3
      - The rising 16-column step at the cold ss corners settles in about 10 us, because A2's
@@ -138,9 +144,12 @@ a row says schematic.
        clipped gate trails its input and is pulled back by its own replica. A1's boost acts
        within 56 to 124 ns at every corner and its limiters are sized for -40 C. The
        16-column step now settles in 6.76 us at tt and 8.25 us at ss_3v0_m40 on the extracted
-       core (4.63 us at tt on the schematic). The 6.4 us aim is missed at every corner but
-       ff_3v6_105.
-     - settle at every corner (settle_time open at ss_3v0_m40 and ss_3v6_m40)
+       core (4.63 us at tt on the schematic). After the line had arrived, A2's source half
+       went on sourcing for 2.5 us at ss_3v0_m40, because its idle clamp's node YP was pulled
+       down by 25 nA through 40 fF of wiring. With 100 nA there the rising 16-column step
+       settles in 6.84 us at ss_3v6_m40 and 6.75 us at ss_3v0_m40, and the falling one in 7.88
+       and 7.71 us. The 6.4 us aim is met at tt and ff_3v6_105 only.
+     - settle at every corner (settle_time met at all five, 7.88 us worst)
    * - RV-4
      - At 0 columns the full-scale step overshoots by 0.18 V rising and 0.25 V falling.
      - moderate
@@ -151,9 +160,11 @@ a row says schematic.
    * - RV-5
      - The 10 ms supply ramp stops with "timestep too small" at ss_3v0_m40 and ff_3v6_105.
      - moderate
-     - Not closed. Both ramps and the dip now complete at tt, ss_3v0_105 and ff_3v6_105, but
-       the startup testbench stops at ss_3v0_m40 (node IB_A2) and ss_3v6_m40.
-     - startup at every corner (open)
+     - The ramps stopped with "timestep too small" where the start-up pull-up fires and where
+       A1's folding nodes swing, events of tens of nanoseconds to microseconds that the 20 us
+       and 200 ns maximum steps skipped over. With 1 us and 50 ns both ramps and the dip
+       complete at all five corners, and bias_startup and startup_branch_current are met.
+     - startup at every corner
    * - RV-6
      - CI took 31 minutes, 30 of them in stability runs at signoff's time limit.
      - moderate
@@ -182,9 +193,9 @@ a row says schematic.
        minutes.
      - serious
      - The trim testbench lays its readings and ranges on one walk of a swept bench source,
-       so only the first point of each temperature starts from scratch. The walk still needs
-       gmin stepping at many points and stops at RV-1.
-     - trim (open), one whole CI run, timed
+       so only the first point of each temperature starts from scratch. After the RV-1 fixes
+       a sample takes about 9 minutes and completes.
+     - trim over 30 seeds, one whole CI run, timed
    * - RP-3
      - LVS of the core: A2's NMOS bodies on VSSB cannot be drawn in the common substrate.
      - serious

@@ -33,14 +33,18 @@ def group(*names):
     return ("group", names, 1)
 
 
+def matched(net):
+    """Every device of the class whose gate is net: the diode replicas with the sensors spread
+    evenly among them, centred, so a changed ratio in the schematic is drawn as it stands."""
+    return ("matched", net, 1)
+
+
 FLOOR = [
     ("XA2", "nmos", [
-        [group("XRLA", "XRLB", "XSLA", "XRLC", "XSLB", "XRLD", "XRLE"),
-         group("XRKLA", "XRKLB", "XSKLA", "XRKLC", "XSKLB", "XRKLD", "XRKLE")],
+        [matched("VGL"), matched("VGKL")],
         "auto"]),
     ("XA2", "pmos", [
-        [group("XRHA", "XRHB", "XSHA", "XRHC", "XSHB", "XRHD", "XRHE"),
-         group("XRKHA", "XRKHB", "XSKHA", "XRKHC", "XSKHB", "XRKHD", "XRKHE")],
+        [matched("VGH"), matched("VGKH")],
         "auto"]),
     ("XA2", "cap", ["auto"]),
     ("", "res", ["auto"]),
@@ -161,12 +165,32 @@ def split(total, count):
     return [total // count + (1 if i < total % count else 0) for i in range(count)]
 
 
-def build_group(spec, block):
+def names_of(spec, block):
     style, names, unit = spec
+    if style == "matched":
+        net = block + "." + names
+        gated = sorted(n for n, d in devices.items() if d["block"] == block and d["kind"] in ("nmos", "pmos")
+                       and d["nets"][1] == net)
+        diodes = [n for n in gated if devices[n]["nets"][0] == net]
+        others = [n for n in gated if devices[n]["nets"][0] != net]
+        assert diodes and others, "no replica and sensor share the gate %s" % net
+        many, few = (diodes, others) if len(diodes) >= len(others) else (others, diodes)
+        total = len(many) + len(few)
+        slots = {round((total - 1) / 2 + (i - (len(few) - 1) / 2) * 2) for i in range(len(few))}
+        assert len(slots) == len(few) and max(slots) < total and min(slots) >= 0
+        order, m, f = [], iter(many), iter(few)
+        for i in range(total):
+            order.append(next(f) if i in slots else next(m))
+        return order
     unknown = [n for n in names if block + "." + n not in devices]
     assert not unknown, "floor plan names devices that %s does not have: %s" % (block, unknown)
-    names = [block + "." + n for n in names]
-    if style == "group":
+    return [block + "." + n for n in names]
+
+
+def build_group(spec, block):
+    style, _, unit = spec
+    names = names_of(spec, block)
+    if style in ("group", "matched"):
         order = [(n, devices[n]["ng"]) for n in names]
     else:
         units = {n: split(devices[n]["ng"], max(1, round(devices[n]["ng"] / unit))) for n in names}
@@ -211,7 +235,7 @@ rows = []
 placed = set()
 for block, kind, plan in FLOOR:
     members = [n for n, d in devices.items() if d["block"] == block and d["kind"] == kind]
-    named = {block + "." + n for entry in plan if entry != "auto" for spec in entry for n in spec[1]}
+    named = {n for entry in plan if entry != "auto" for spec in entry for n in names_of(spec, block)}
     region = len(rows)
     for entry in plan:
         if entry != "auto":

@@ -27,50 +27,43 @@ VIN ──►(+) A1 ──────────┬─────────
 
 ## Results
 
-Figures are from one whole `signoff run` of both configurations in a clean clone at the
-commit that lists the open rows (d6fa0d1), over the five corners of the specification (tt;
-ss at 3.0 V and -40 C, 3.6 V and -40 C, 3.0 V and 105 C; ff at 3.6 V and 105 C) and 30 fixed
-mismatch seeds where a row asks for them. The core (A1, A2 and Rz) is drawn, so every
-testbench runs its extracted netlist (capacitance only) with the schematic bias, trim DAC and
-switches. Figures marked schematic come from block testbenches without the drawing. The margin
-is taken against the limit at the worst corner.
+Figures are from `signoff sim` runs of one testbench at a time on the commit that closes the
+settling rows (100 nA idle-clamp pull-down in A2's source half), over the five corners of
+the specification (tt; ss at 3.0 V and -40 C, 3.6 V and -40 C, 3.0 V and 105 C; ff at 3.6 V
+and 105 C) and 30 fixed mismatch seeds where a row asks for them. The core (A1, A2 and Rz) is
+drawn, so every testbench runs its extracted netlist (capacitance only) with the schematic
+bias, trim DAC and switches. The margin is taken against the limit at the worst corner.
+doc/ci_time.md names the whole CI run.
 
 | row | limit | figure, worst corner | margin | from | status |
 |---|---|---|---|---|---|
-| function_typical, 16 events from 0 to 16 columns at tt | 8 us | 6.76 us | 15 % | extracted | met |
-| settle_time, the same at every corner | 8 us | 8.25 us at ss_3v0_m40, 8.18 us at ss_3v6_m40 (rising 16-column step) | -3 % | extracted | open |
-| settle_time_stretch | 5 us | 8.25 us at ss_3v0_m40 | | extracted | stretch, missed |
-| phase_margin, A1's loop | 50 deg | no figure, the testbench stops at a failed operating point; 67.8 deg or more in a1_loop at tt (schematic) | | | open |
-| booster_phase_margin, A2's loop | 50 deg | no figure from the system testbench; 49.0 deg at ss_3v6_m40 in a2_loop (schematic) | | | open |
-| bias_startup | 20 us | 8.87 us at ss_3v0_105; the testbench stops at ss_3v0_m40 and ss_3v6_m40 | | extracted | open |
-| startup_branch_current (project row) | 0.1 uA | 1.6e-06 uA at ff_3v6_105; no figure at the two cold ss corners | | extracted | open |
-| static_error | 1.5 mV | 0.097 mV at ff_3v6_105 (signoff sim static, one corner a run, working tree after the keeper and start-up fixes) | 94 % | extracted | met |
-| static_hysteresis (project row) | 0.05 mV | 6.5e-05 mV at ss_3v0_m40 (same runs), no transient fallback at any corner | 99 % | extracted | met |
-| trimmed_offset, held_offset, trim_range | 3 mV, 5 mV, 0 mV | no sample completes the trim walk (operating point); trim reach -15.65 to +15.17 mV at tt | | extracted | open |
-| quiescent_current, tt | 60 uA | 49.0 uA | 18 % | extracted | met |
+| function_typical, 16 events from 0 to 16 columns at tt | 8 us | 6.24 us | 22 % | extracted | met |
+| settle_time, the same at every corner | 8 us | 7.88 us at ss_3v6_m40 (falling 16-column step) | 1.5 % | extracted | met |
+| settle_time_stretch | 5 us | 7.88 us at ss_3v6_m40 | | extracted | stretch, missed |
+| phase_margin, A1's loop | 50 deg | 68.8 deg at tt over all 51 cases; the cold corners do not complete | | extracted | open |
+| booster_phase_margin, A2's loop | 50 deg | 50.2 deg at tt over all 36 cases (sinking 10 uA, 16 columns); the cold corners do not complete | | extracted | open |
+| bias_startup | 20 us | 11.15 us at ss_3v0_m40 | 44 % | extracted | met |
+| startup_branch_current (project row) | 0.1 uA | 1.6e-06 uA at ff_3v6_105 | 99 % | extracted | met |
+| static_error | 1.5 mV | 0.097 mV at ff_3v6_105 | 94 % | extracted | met |
+| static_hysteresis (project row) | 0.05 mV | 1.4e-04 mV at tt, no transient fallback at any corner | 99 % | extracted | met |
+| trimmed_offset, 30 seeds at tt | 3 mV | see the trim note below | | extracted | |
+| held_offset, 30 seeds | 5 mV | see the trim note below | | extracted | |
+| trim_range, 30 seeds at tt | 0 mV | see the trim note below | | extracted | |
+| quiescent_current, tt | 60 uA | 49.1 uA | 18 % | extracted | met |
 | booster_idle_current, every corner | 0.5 uA | 0.217 uA at ff_3v6_105 | 57 % | extracted | met |
-| booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.236 uA at ff_3v6_105, seed 14 | 53 % | extracted | met |
-| booster_opposite_charge (project row) | 1 pC | 1.92 pC at tt (rising 0-column step) | | extracted | open |
+| booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.236 uA at ff_3v6_105, seed 14 (run d6fa0d1) | 53 % | extracted | met |
+| booster_opposite_charge (project row) | 1 pC | 1.60 pC at ss_3v0_m40, 1.10 pC at ff_3v6_105 (0-column steps) | | extracted | open |
 | model_agreement | 15 % | the model is not built yet | | | open |
-| core_area (drawn core's own row) | 106000 um2 | 90581 um2 (signoff run on the core's configuration, working tree of this change) | 15 % | layout | met |
-| core_quiescent (drawn core's own row) | 60 uA | 37.3 uA at tt | 38 % | extracted | met |
+| core_area (drawn core's own row) | 106000 um2 | 91689 um2 | 14 % | layout | met |
+| core_quiescent (drawn core's own row) | 60 uA | 37.3 uA at tt (run d6fa0d1) | 38 % | extracted | met |
 
 The drawn core has zero DRC errors and matches its schematic in LVS. The planted fault (A2's
-built-in offset reversed) needs the core drawn again from the patched netlist, since every
-testbench runs the extraction. The run named above did not yet do that, so its fault check
-failed and it ended `SIGNOFF FAIL`. The fault's entry now draws the layout again, and one
-`signoff sim` of the idle testbench on such a patched and re-drawn copy reads 58.7 uA against
-booster_idle_current's 0.5 uA at tt, and a one-corner configuration with only that row and
-the fault's entry passes signoff's fault check. With that, every item that fails is listed in
-signoff/pending, so the run should end `SIGNOFF OPEN`. Only `SIGNOFF PASS` is
-signed off, and this design is not.
-
-The buffer does its job at the typical corner on the extracted core. What holds most rows open
-is that ngspice does not yet find every DC operating point of the whole buffer from scratch,
-which stops the stability and trim testbenches and the static and startup testbenches at the
-cold ss corners. The rising 16-column step misses 8 us by about 3 % at the cold ss corners,
-where the extraction's wiring on A2 costs about 2 us against the schematic. doc/failures.md
-has the details, and doc/crossings.md the corners that CI does not run.
+built-in offset reversed) is drawn again from the patched netlist and reads 89.7 uA against
+booster_idle_current's 0.5 uA at ff_3v6_105. Only `SIGNOFF PASS` is signed off, and this
+design is not: the stability testbench does not yet find every operating point at the cold
+corners without ngspice's transient fallback, and the rows that need it stay open in
+signoff/pending. doc/failures.md has the details, and doc/crossings.md the corners that CI
+does not run.
 
 ## Blocks
 

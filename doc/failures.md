@@ -110,6 +110,16 @@ three recorded attempts stay in signoff/pending with their best figure.
 - **A 1:500 output mirror was unstable,** and a turn-off detector gave near-zero margin at
   10 uA. Both were dropped for a 1:100 mirror.
 
+- **Rising 16-column step 8.6 us at ss_3v0_m40 on the extracted core** (5.8 us on the
+  schematic). The line arrived within 3 us, but A2 went on sourcing 10 to 35 uA for another
+  2.5 us and the line overshot by 20 mV, which then decayed through Rz. A2's output gate GP
+  relaxed through its diode and the 10.8 pF Miller capacitor as C nUT/t until the idle clamp
+  came back, and the clamp's node YP, with about 40 fF of wiring on the extracted core, was
+  pulled down by only 25 nA. YP's pull-down is now 100 nA. It carries no current at idle,
+  so booster_idle_current is unchanged (0.217 uA at ff_3v6_105). The same change on YN cost
+  the sink loop 3 degrees at 10 uA (47.3 against 50.2 degrees at tt, 16 columns), presumably
+  because YN then lies nearer the clamp's threshold at 10 uA (not probed), so YN keeps 25 nA.
+
 ## Drawn core
 
 - **Miller capacitor top plate left open.** On the larger cmim PCells the TopMetal1 plate
@@ -122,6 +132,12 @@ three recorded attempts stay in signoff/pending with their best figure.
   Each is two devices in the schematic now.
 - **The extraction slowed the 16-column step** from 4.63 us (schematic) to 6.76 us at tt. A2's
   request nodes carry 25 to 51 fF of wiring, and its loop margin moves with them.
+
+- **The planted fault stopped the layout script.** The floor plan named A2's replica and
+  sensor devices one by one, and the fault moves three units from replica to sensor under
+  new names, so `make layout` stopped on its own check of unknown names and CI's fault check
+  failed. The floor plan now takes each matched group by its common gate net, with the
+  sensors spread among the replicas. The core drawn for the design is unchanged.
 
 ## Testbenches and integration
 
@@ -207,3 +223,21 @@ three recorded attempts stay in signoff/pending with their best figure.
   tt, ss_3v0_m40, ss_3v6_m40, ss_3v0_105 and ff_3v6_105 (one by source stepping, at 1.9 V
   at ss_3v0_105, the rest by gmin stepping). The extracted core and the benches are not
   rerun yet with these fixes.
+- **Start-up ramps stopped with "timestep too small" at node vin.** On the 10 ms ramp the
+  start-up pull-up fires at about 0.6 V of supply and moves VBP by 0.2 V within
+  microseconds, and on the 10 us ramp at ss_3v6_m40 A1's folding nodes swing by 1.8 V for
+  about 100 ns. The maximum steps were 20 us and 200 ns. They are 1 us and 50 ns now, and both
+  ramps and the dip complete at all five corners.
+- **Operating points of the extracted core took 21 s each** with ngspice's default solver.
+  KLU takes 8 s for the same point, so the configuration selects it for every testbench.
+  Under KLU the trim walk's gmin steps print singular-matrix warnings, which the trim
+  session refuses, so the trim testbench keeps the sparse solver.
+- **Transient fallback at a few stability cases.** At tt two of 87 cases (A1 at the
+  current-switch point with 7 columns, A2 sinking 10 uA at 8 columns) fell back to a
+  transient, and after the clamp change above 31 did. The fallback state of the A2 case was
+  wrong by construction, since the bench servo has a 1e6 s time constant, and it printed
+  180 degrees. With a 1e15 ohm or a 1e13 ohm shunt on every node both cases converge by gmin
+  stepping, no node moves by more than 0.5 mV between the two, and the A2 case holds
+  9.99998 uA. The schematic core falls back at the same points, and a tap moved by a few
+  microvolts converges, so no node rests on leakage there. The stability testbench now sets
+  rshunt to 1e15 ohm.
