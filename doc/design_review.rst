@@ -52,7 +52,8 @@ a row says schematic.
      - moderate
      - Input pairs of 200 um2 (NMOS) and 100 um2 (PMOS) per device. The trim testbench runs
        the production routine on 30 seeds.
-     - trim: trimmed_mv, held_mv, range_margin_mv over 30 seeds
+     - trim: trimmed_mv, held_mv, range_margin_mv over 30 seeds (1.34 mV, 1.50 mV and 12.7 mV
+       over 29 seeds in the whole run at a5288fd; seed 24 stops at an operating point, open)
    * - DR-5
      - Unequal slope factors give the NMOS pair more gm than the PMOS pair, which costs phase
        margin at the top of the range and shrinks the trim step there.
@@ -121,8 +122,9 @@ a row says schematic.
        The stability testbench still fell back to a transient at two of 87 cases at tt, where
        any single 1e-15 S shunt converged and a 1e15 or 1e13 ohm shunt on every node moved no
        node by more than 0.5 mV. With a 1e15 ohm shunt in that testbench all 87 cases at tt
-       converge by gmin stepping, but at ss_3v0_m40 three or four cases still fall back, and
-       which ones moves with the shunt and with any edit.
+       converge by gmin stepping, but at ss_3v0_m40 some cases still fall back (11 of 87 in the
+       whole run at a5288fd), which ones moving with the shunt and with any edit. The idle
+       testbench fell back at seeds 1, 21 and 24 of both ss -40 C corners in that run.
      - static (hysteresis_mv, a project row), stability, trim; the stability part is open in
        the pending list (operating_point)
    * - RV-2
@@ -169,7 +171,8 @@ a row says schematic.
      - CI took 31 minutes, 30 of them in stability runs at signoff's time limit.
      - moderate
      - Stability costs one operating point a case, the idle testbench is shorter, the trim
-       testbench walks one DC path. The CI time is measured again in the CI notes.
+       testbench walks one DC path, and every testbench but the trim walk uses KLU. The whole
+       run at a5288fd took 53 minutes on 8 cores (86 at d6fa0d1), against the aim of 30.
      - one whole CI run, timed
    * - RV-7
      - The layout fault planned in the input pairs' centroid can move no figure.
@@ -194,8 +197,8 @@ a row says schematic.
      - serious
      - The trim testbench lays its readings and ranges on one walk of a swept bench source,
        so only the first point of each temperature starts from scratch. After the RV-1 fixes
-       a sample takes about 9 minutes and completes.
-     - trim over 30 seeds, one whole CI run, timed
+       a seed takes about 7 minutes, and 29 of 30 complete in the whole run at a5288fd.
+     - trim over 30 seeds (open for seed 24), one whole CI run, timed
    * - RP-3
      - LVS of the core: A2's NMOS bodies on VSSB cannot be drawn in the common substrate.
      - serious

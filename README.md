@@ -27,43 +27,43 @@ VIN ──►(+) A1 ──────────┬─────────
 
 ## Results
 
-Figures are from `signoff sim` runs of one testbench at a time on the commit that closes the
-settling rows (100 nA idle-clamp pull-down in A2's source half), over the five corners of
-the specification (tt; ss at 3.0 V and -40 C, 3.6 V and -40 C, 3.0 V and 105 C; ff at 3.6 V
-and 105 C) and 30 fixed mismatch seeds where a row asks for them. The core (A1, A2 and Rz) is
-drawn, so every testbench runs its extracted netlist (capacitance only) with the schematic
-bias, trim DAC and switches. The margin is taken against the limit at the worst corner.
-doc/ci_time.md names the whole CI run.
+Figures are from one whole `signoff run` of both configurations in a clean clone at commit
+a5288fd, over the five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and
+-40 C, 3.0 V and 105 C; ff at 3.6 V and 105 C) and 30 fixed mismatch seeds where a row asks for
+them, unless a row names a `signoff sim` run of one testbench at one corner. The core (A1, A2
+and Rz) is drawn, so every testbench runs its extracted netlist (capacitance only) with the
+schematic bias, trim DAC and switches. The margin is taken against the limit at the worst
+corner.
 
 | row | limit | figure, worst corner | margin | from | status |
 |---|---|---|---|---|---|
 | function_typical, 16 events from 0 to 16 columns at tt | 8 us | 6.24 us | 22 % | extracted | met |
 | settle_time, the same at every corner | 8 us | 7.88 us at ss_3v6_m40 (falling 16-column step) | 1.5 % | extracted | met |
 | settle_time_stretch | 5 us | 7.88 us at ss_3v6_m40 | | extracted | stretch, missed |
-| phase_margin, A1's loop | 50 deg | 68.8 deg at tt over all 51 cases; the cold corners do not complete | | extracted | open |
-| booster_phase_margin, A2's loop | 50 deg | 50.2 deg at tt over all 36 cases (sinking 10 uA, 16 columns); the cold corners do not complete | | extracted | open |
+| phase_margin, A1's loop | 50 deg | 68.8 deg at tt over all 51 cases (signoff sim, tt alone); in the whole run three corners reached the 30 minute limit | | extracted | open |
+| booster_phase_margin, A2's loop | 50 deg | 50.2 deg at tt over all 36 cases (same tt run, sinking 10 uA at 16 columns) | | extracted | open |
 | bias_startup | 20 us | 11.15 us at ss_3v0_m40 | 44 % | extracted | met |
 | startup_branch_current (project row) | 0.1 uA | 1.6e-06 uA at ff_3v6_105 | 99 % | extracted | met |
 | static_error | 1.5 mV | 0.097 mV at ff_3v6_105 | 94 % | extracted | met |
-| static_hysteresis (project row) | 0.05 mV | 1.4e-04 mV at tt, no transient fallback at any corner | 99 % | extracted | met |
-| trimmed_offset, 30 seeds at tt | 3 mV | see the trim note below | | extracted | |
-| held_offset, 30 seeds | 5 mV | see the trim note below | | extracted | |
-| trim_range, 30 seeds at tt | 0 mV | see the trim note below | | extracted | |
+| static_hysteresis (project row) | 0.05 mV | 6.5e-05 mV at ss_3v0_m40, no transient fallback at any corner | 99 % | extracted | met |
+| trimmed_offset, 30 seeds at tt | 3 mV | 1.34 mV (seed 28) over 29 seeds; seed 24 stops at an operating point | | extracted | open |
+| held_offset, 30 seeds | 5 mV | 1.50 mV (seed 28) over 29 seeds | | extracted | open |
+| trim_range, 30 seeds at tt | 0 mV | 12.7 mV of reach (seed 5) over 29 seeds | | extracted | open |
 | quiescent_current, tt | 60 uA | 49.1 uA | 18 % | extracted | met |
 | booster_idle_current, every corner | 0.5 uA | 0.217 uA at ff_3v6_105 | 57 % | extracted | met |
-| booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.236 uA at ff_3v6_105, seed 14 (run d6fa0d1) | 53 % | extracted | met |
-| booster_opposite_charge (project row) | 1 pC | 1.60 pC at ss_3v0_m40, 1.10 pC at ff_3v6_105 (0-column steps) | | extracted | open |
+| booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.228 uA at ff_3v6_105, seed 23 | 54 % | extracted | met |
+| booster_opposite_charge (project row) | 1 pC | 1.60 pC at ss_3v0_m40 (0-column steps) | | extracted | open |
 | model_agreement | 15 % | the model is not built yet | | | open |
 | core_area (drawn core's own row) | 106000 um2 | 91689 um2 | 14 % | layout | met |
-| core_quiescent (drawn core's own row) | 60 uA | 37.3 uA at tt (run d6fa0d1) | 38 % | extracted | met |
+| core_quiescent (drawn core's own row) | 60 uA | 39.6 uA at ff_3v6_105 | 34 % | extracted | met |
 
 The drawn core has zero DRC errors and matches its schematic in LVS. The planted fault (A2's
-built-in offset reversed) is drawn again from the patched netlist and reads 89.7 uA against
-booster_idle_current's 0.5 uA at ff_3v6_105. Only `SIGNOFF PASS` is signed off, and this
-design is not: the stability testbench does not yet find every operating point at the cold
-corners without ngspice's transient fallback, and the rows that need it stay open in
-signoff/pending. doc/failures.md has the details, and doc/crossings.md the corners that CI
-does not run.
+built-in offset reversed) is drawn again from the patched netlist, and signoff's fault check
+passed in the same run. The run ended `SIGNOFF FAIL` on the trim rows, which are open in
+signoff/pending now. Only `SIGNOFF PASS` is signed off, and this design is not: ngspice
+still needs its transient fallback at some operating points of the stability testbench at
+ss_3v0_m40 and of the idle testbench at the cold ss corners, and it fails at one trim seed.
+doc/failures.md has the details, and doc/crossings.md the corners that CI does not run.
 
 ## Blocks
 
