@@ -34,8 +34,8 @@ def group(*names):
 
 
 def matched(net):
-    """Every device of the class whose gate is net: the diode replicas with the sensors spread
-    evenly among them, centred, so a changed ratio in the schematic is drawn as it stands."""
+    """Every device of the class whose gate is net, diodes and others, with the smaller set
+    spread evenly among the larger and centred, so a changed ratio is drawn as it stands."""
     return ("matched", net, 1)
 
 

@@ -241,3 +241,10 @@ three recorded attempts stay in signoff/pending with their best figure.
   9.99998 uA. The schematic core falls back at the same points, and a tap moved by a few
   microvolts converges, so no node rests on leakage there. The stability testbench now sets
   rshunt to 1e15 ohm.
+- **Trim seed 24 stops in its code walk.** In the whole run at a5288fd the walk of the 32
+  codes at 27 C needed gmin stepping at 46 points and the transient fallback at one, and then
+  failed at a point where gmin stepping, source stepping and the fallback all failed. The
+  other 29 seeds complete. Not mended (see signoff/pending).
+- **Idle testbench fell back to a transient operating point** at seeds 1, 21 and 24 of both
+  ss -40 C corners in the same run. Its figures met the rows, but such a point may float, so
+  it stays listed under operating_point in signoff/pending.
