@@ -9,7 +9,7 @@ review, R2-1 and R2-2 from the second, RV-1 to RV-7 from the review of the first
 RP-1 to RP-5 from the review of the revised plan. Figures for DR-1 to R2-2 are from schematic
 runs. Figures for RV-1 to RP-5 are from runs of the extracted core with the schematic bias,
 trim DAC and switches (`signoff sim` on the commit that switched in the extracted core), unless
-a row says schematic.
+a row says schematic or names a later run.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,8 @@ a row says schematic.
        went on sourcing for 2.5 us at ss_3v0_m40, because its idle clamp's node YP was pulled
        down by 25 nA through 40 fF of wiring. With 100 nA there the rising 16-column step
        settles in 6.84 us at ss_3v6_m40 and 6.75 us at ss_3v0_m40, and the falling one in 7.88
-       and 7.71 us. The 6.4 us aim is met at tt and ff_3v6_105 only.
+       and 7.71 us (signoff sim settle on the circuit of a5288fd, extracted core; the whole
+       run at a5288fd gave the same 7.88 us). The 6.4 us aim is met at tt and ff_3v6_105 only.
      - settle at every corner (settle_time met at all five, 7.88 us worst)
    * - RV-4
      - At 0 columns the full-scale step overshoots by 0.18 V rising and 0.25 V falling.

@@ -111,7 +111,7 @@ three recorded attempts stay in signoff/pending with their best figure.
   10 uA. Both were dropped for a 1:100 mirror.
 
 - **Rising 16-column step 8.6 us at ss_3v0_m40 on the extracted core** (5.8 us on the
-  schematic). The line arrived within 3 us, but A2 went on sourcing 10 to 35 uA for another
+  schematic, both from signoff sim settle on the circuit of 75e470e). The line arrived within 3 us, but A2 went on sourcing 10 to 35 uA for another
   2.5 us and the line overshot by 20 mV, which then decayed through Rz. A2's output gate GP
   relaxed through its diode and the 10.8 pF Miller capacitor as C nUT/t until the idle clamp
   came back, and the clamp's node YP, with about 40 fF of wiring on the extracted core, was
