@@ -7,7 +7,9 @@ ilmrefbuffer idle current: booster and supply current at a settled output
 .param l0=0.2 l1={vdd/2} l2={vdd-0.2}
 
 * SUPPLIES
-* The run starts powered down and ramps up in 5 us, so it needs no DC operating point.
+* The run starts powered down (uic, every node at 0 V) and ramps up in 5 us. An operating
+* point at zero supply left A2's replica gates on gates and capacitors alone, and at a few
+* cold seeds ngspice found no solution and fell back to a transient.
 VDD vdd 0 pwl(0 0 5u {vdd})
 VDDB vddb 0 pwl(0 0 5u {vdd})
 VSSB vssb 0 0
@@ -41,7 +43,7 @@ XLINE out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s1 vdd 0 column_line
 
 .control
 set num_threads=1
-tran 10n 40u 0 50n
+tran 10n 40u 0 50n uic
 meas tran ivdd0 avg i(vdd) from=19u to=20u
 meas tran ivddb0 avg i(vddb) from=19u to=20u
 meas tran ivssb0 avg i(vssb) from=19u to=20u

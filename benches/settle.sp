@@ -7,8 +7,8 @@ ilmrefbuffer settling: full-scale steps and line changes at 0, 1, 4 and 16 colum
 .param start=15u
 
 * SUPPLIES
-* A 5 us ramp from zero starts every run in the powered-down state, so no run depends on
-* a DC operating point. Events begin at start.
+* Every run starts powered down (uic, every node at 0 V) and ramps up in 5 us, so it
+* needs no DC operating point. Events begin at start.
 VDD vdd 0 pwl(0 0 5u {vdd})
 VDDB vddb 0 pwl(0 0 5u {vdd})
 VSSB vssb 0 0
@@ -63,7 +63,7 @@ XLINE out s11 s11 s11 s11 s11 s11 s11 s11 s11 s11 s11 s4 s4 s4 s4 s1 vdd 0 colum
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 273u 0 50n
+tran 10n 273u 0 50n uic
 let a2_current = i(va2)
 linearize v(vdd) v(tap) v(s1) v(s4) v(s11) v(out) v(xline.n4) v(xline.col14) v(xline.col15) a2_current
 wrdata settle.txt v(vdd) v(tap) v(s1) v(s4) v(s11) v(out) v(xline.n4) v(xline.col14) v(xline.col15) a2_current

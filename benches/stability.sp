@@ -1,14 +1,14 @@
-ilmrefbuffer stability: A1's loop broken at FB, A2's loop broken at A2OUT, by Tian's method
-
+* Circuit of the stability testbench: A1's loop broken at FB, A2's loop broken at A2OUT, by
+* Tian's method. benches/stability.py includes it after the corner's models and cells and
+* runs every case through ngspice's pipe mode.
 .include circuits/ilmrefbuffer.sp
 .include benches/column_line.sp
 
 * SOLVER
-* Each case solves the whole buffer from scratch. At a few exact points gmin stepping missed
-* the solution and ngspice fell back to a transient, while a 1e-15 S shunt on any one node
-* converged. A 1e15 ohm shunt on every node carries at most 3.6 fA, and the operating point
-* moves by less than 0.5 mV from 1e15 to 1e13 ohm.
-.option rshunt=1e15
+* Each case solves the whole buffer from scratch. A 1e15 ohm shunt on every node carries at
+* most 3.6 fA, and the operating point moves by less than 0.5 mV from 1e15 to 1e13 ohm. No
+* case converges by Newton iteration from scratch, so each goes straight to gmin stepping.
+.option rshunt=1e15 noopiter
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -19,8 +19,7 @@ VSSB vssb 0 0
 VTAP tap 0 0.3
 
 * TRIM CODE
-* Code 16 unless a run sets trim_code (the crossings run codes 0 and 31).
-.param trim_code=16
+* benches/stability.py sets trim_code (16, or 0 and 31 in the crossings).
 VT1 trimhi 0 {vdd}
 
 * SELECT
@@ -83,118 +82,3 @@ XLINE out s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 vdd 0 column_lin
 
 XV tap trimhi target hold vdd vddb vssb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 probed
 XI tap trimhi target hold vdd vddb vssb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 probed
-
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-set appendwrite
-let supply = @VDD[dc]
-let level1 = 0.3
-let level2 = supply - 0.9
-let level3 = supply - 0.3
-let failed = 0
-let cases = 0
-set previous = none
-
-* A1 LOOP
-* Columns are switched on one at a time from the far end. The middle level is A1's
-* current-switch point.
-alter @v.xv.vbreaka[acmag]=1
-alter @i.xi.ibreaka[acmag]=1
-let level = 1
-while level <= 3
-  if level = 1
-    alter VTAP dc=$&level1
-  end
-  if level = 2
-    alter VTAP dc=$&level2
-  end
-  if level = 3
-    alter VTAP dc=$&level3
-  end
-  foreach select VSEL15 VSEL14 VSEL13 VSEL12 VSEL11 VSEL10 VSEL9 VSEL8 VSEL7 VSEL6 VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
-    alter $select dc=0
-  end
-  let columns = -1
-  foreach select VSPARE VSEL15 VSEL14 VSEL13 VSEL12 VSEL11 VSEL10 VSEL9 VSEL8 VSEL7 VSEL6 VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
-    alter $select dc=$&supply
-    let columns = columns + 1
-    ac dec 20 10 1g
-    strcmp same "$curplot" "$previous"
-    if $same = 0
-      echo "stability: no operating point for A1 at level $&level, $&columns columns"
-      quit 1
-    end
-    set previous = "$curplot"
-    let loop = 1 + 0*real(frequency)
-    let case_level = level + 0*real(frequency)
-    let case_ncol = columns + 0*real(frequency)
-    let case_iload = 0*real(frequency)
-    let va_re = real(v(xv.a1out))
-    let va_im = imag(v(xv.a1out))
-    let vb_re = real(v(xv.fb))
-    let vb_im = imag(v(xv.fb))
-    wrdata stability_voltage.txt loop case_level case_ncol case_iload va_re va_im vb_re vb_im
-    let ib_re = -real(i(v.xi.vbreaka))
-    let ib_im = -imag(i(v.xi.vbreaka))
-    wrdata stability_current.txt ib_re ib_im
-    let cases = cases + 1
-  end
-  let level = level + 1
-end
-alter VSPARE dc=0
-alter @v.xv.vbreaka[acmag]=0
-alter @i.xi.ibreaka[acmag]=0
-
-* A2 LOOP
-* A2 is held conducting at each target current at 0, 1, 2, 4, 8 and 16 columns, with the
-* tap at VDD-0.3 V. The servo holds the target exactly wherever the operating point
-* converges, so the target is written as A2's current.
-alter @v.xv.vbreakb[acmag]=1
-alter @i.xi.ibreakb[acmag]=1
-alter VTAP dc=$&level3
-alter VHOLD dc=1
-foreach target 10e-6 -10e-6 100e-6 -100e-6 1.5e-3 -1.5e-3
-  alter VTARGET dc=$target
-  foreach select VSEL15 VSEL14 VSEL13 VSEL12 VSEL11 VSEL10 VSEL9 VSEL8 VSEL7 VSEL6 VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
-    alter $select dc=0
-  end
-  let columns = -1
-  foreach select VSPARE VSEL15 VSEL14 VSEL13 VSEL12 VSEL11 VSEL10 VSEL9 VSEL8 VSEL7 VSEL6 VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
-    alter $select dc=$&supply
-    let columns = columns + 1
-    let wanted = 0
-    foreach count 0 1 2 4 8 16
-      if columns = $count
-        let wanted = 1
-      end
-    end
-    if wanted = 1
-      ac dec 20 10 1g
-      strcmp same "$curplot" "$previous"
-      if $same = 0
-        echo "stability: no operating point for A2 at $target, $&columns columns"
-        quit 1
-      end
-      set previous = "$curplot"
-      let loop = 2 + 0*real(frequency)
-      let case_level = 3 + 0*real(frequency)
-      let case_ncol = columns + 0*real(frequency)
-      let case_iload = $target + 0*real(frequency)
-      let va_re = real(v(xv.a2out))
-      let va_im = imag(v(xv.a2out))
-      let vb_re = real(v(xv.out))
-      let vb_im = imag(v(xv.out))
-      wrdata stability_voltage.txt loop case_level case_ncol case_iload va_re va_im vb_re vb_im
-      let ib_re = -real(i(v.xi.vbreakb))
-      let ib_im = -imag(i(v.xi.vbreakb))
-      wrdata stability_current.txt ib_re ib_im
-      let cases = cases + 1
-    end
-  end
-end
-echo "stability: $&cases cases"
-.endc
-.end

@@ -7,6 +7,7 @@ ilmrefbuffer start-up: supply ramps of 10 us and 10 ms, and a dip to 1.0 V
 .param low={dipped > 0.5 ? 1.0 : vdd}
 
 * SUPPLIES
+* Both runs start powered down (uic, every node at 0 V), as a real supply does.
 * First run: a 10 us ramp, then a dip to 1.0 V that ends 72 us after the ramp.
 * Second run: a 10 ms ramp, with the dip left out.
 VDD vdd 0 pwl(0 0 {ramp} {vdd} {ramp+50u} {vdd} {ramp+51u} {low} {ramp+71u} {low} {ramp+72u} {vdd})
@@ -36,13 +37,13 @@ XLINE out vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20n 130u 0 50n
+tran 20n 130u 0 50n uic
 let startup_branch = @n.xdut.xopen.xbias.xmsu.nsg13_hv_nmos[ids]
 wrdata startup_fast.txt v(vdd) v(vin) v(xline.col15) startup_branch
 alterparam ramp=10m
 alterparam dipped=0
 reset
-tran 1u 10.05m 0 1u
+tran 1u 10.05m 0 1u uic
 let startup_branch = @n.xdut.xopen.xbias.xmsu.nsg13_hv_nmos[ids]
 wrdata startup_slow.txt v(vdd) v(vin) v(xline.col15) startup_branch
 .endc

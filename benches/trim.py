@@ -25,7 +25,13 @@ TRIM_LEVEL = 0.3  # readings at this far from each rail
 RANGE_EDGE = 0.2
 STEP = 0.05
 MOVE_STEP = 0.1  # tap and supply moves between readings
+CODE_FRACTIONS = (0.25, *(np.arange(9, 25) / 32), 1.0)  # of each whole code step
 CHOSEN = -1  # code placeholder, replaced by the bench source vchosen
+# A walk's first point is solved from scratch by gmin stepping. Where the stepping stalls,
+# ngspice falls back to a short transient whose end need not be an operating point, so
+# the walk is run again with the next gmin step ratio.
+GMIN_FACTORS = (10, 3, 30, 2, 5, 20)
+FALLBACK = "Transient op started"
 
 
 class Walk:
@@ -59,13 +65,18 @@ class Walk:
             self.points[-1] = (vdd, tap, code, (tag, code))
 
     def code_to(self, code):
-        """Move the code in quarter steps, since a whole step flips several pins at once and
-        the DC solution then does not follow from the last point."""
+        """Move the code one whole step at a time, finely where the pins cross the inverters.
+
+        The DAC's bit inverters switch at about 0.4 VDD and turn their unit current over
+        within some 30 mV of pin voltage. A pin that crosses there in a quarter step often
+        leaves the DC solution unable to follow from the last point, so the middle half of
+        each step is taken in steps of 1/32.
+        """
         vdd, tap, now, _ = self.last
         start = float(now)
         while abs(code - start) > 1e-9:
             step = float(np.clip(code - start, -1, 1))
-            for fraction in (0.25, 0.5, 0.75, 1.0):
+            for fraction in CODE_FRACTIONS:
                 self.points.append((vdd, tap, start + step * fraction, None))
             start += step
 
@@ -82,13 +93,16 @@ class Walk:
 
 def plan(nominal):
     """The walks: readings, the 27 C ranges, and the ranges held at another temperature."""
-    readings = Walk(nominal, TRIM_LEVEL, 0)
-    readings.points[0] = (nominal, TRIM_LEVEL, 0, ("low", 0))
-    readings.code_walk(range(1, CODES), "low")
+    # Each walk starts one step short of its first reading, because a point solved from
+    # scratch can leave A2's replica gates off their DC value (0.1 mV of offset at -40 C).
+    # The next point either follows to the DC value or is solved again.
+    readings = Walk(nominal, TRIM_LEVEL + STEP, 0)
+    readings.move(tap=TRIM_LEVEL)
+    readings.code_walk(range(CODES), "low")
     readings.move(tap=nominal - TRIM_LEVEL)
     readings.code_walk(range(CODES - 1, -1, -1), "high")
 
-    typical = Walk(nominal, RANGE_EDGE, MID_CODE)
+    typical = Walk(nominal, RANGE_EDGE + STEP, MID_CODE)
     typical.range(nominal, True, "untrimmed")
     for fraction in np.linspace(1 / 32, 1, 32):
         vdd, tap, _, _ = typical.last
@@ -100,7 +114,7 @@ def plan(nominal):
             typical.range(vdd, True, "held")
             typical.move(tap=RANGE_EDGE)
 
-    held = Walk(SUPPLIES[0], RANGE_EDGE, CHOSEN)
+    held = Walk(SUPPLIES[0], RANGE_EDGE + STEP, CHOSEN)
     for index, vdd in enumerate(SUPPLIES):
         held.move(vdd=vdd)
         held.range(vdd, index % 2 == 0, "held")
@@ -158,19 +172,27 @@ class Bench:
     def __init__(self, session, folder):
         self.session = session
         self.folder = folder
+        self.retried = []
 
     def walk(self, first, walk, temperature, name):
         """Offsets in mV along one walk, keyed by the tags of its points."""
         last = first + len(walk.points) - 1
         vdd0, tap0 = walk.points[0][:2]
-        lines = self.session.run(
-            f"alter vdd dc={vdd0:.6g}",
-            f"alter vtap dc={tap0:.6g}",
-            f"option temp={temperature}",
-            f"dc vwalk {first} {last} 1",
-            "let offset_mv = 1000*(v(xline.col15) - v(tap))",
-            "let code_v = v(code)",
-            f"wrdata {name} offset_mv code_v")
+        for factor in GMIN_FACTORS:
+            lines = self.session.run(
+                f"alter vdd dc={vdd0:.6g}",
+                f"alter vtap dc={tap0:.6g}",
+                f"option temp={temperature}",
+                f"option gminfactor={factor}",
+                f"dc vwalk {first} {last} 1",
+                "let offset_mv = 1000*(v(xline.col15) - v(tap))",
+                "let code_v = v(code)",
+                f"wrdata {name} offset_mv code_v")
+            if not any(FALLBACK in line for line in lines):
+                break
+            self.retried.append((name, factor))
+        else:
+            raise SimulationError(f"{name}: every gmin ratio {GMIN_FACTORS} needed the transient fallback")
         ran_at = self.session.temperatures(lines)
         if not ran_at or any(abs(t - temperature) > 1e-6 for t in ran_at):
             raise SimulationError(f"walk ran at {ran_at} C, not at {temperature} C")
@@ -249,6 +271,8 @@ def main():
         if covered != set(SUPPLIES):
             raise MeasureError(f"held ranges cover {sorted(covered)} V, not {SUPPLIES}")
 
+    for name, factor in bench.retried:
+        print(f"trim: {name} needed the transient fallback with gmin ratio {factor} and was run again")
     print(f"untrimmed_mv = {untrimmed:.6g}")
     print(f"range_margin_mv = {reach_margin(offsets):.6g}")
     print(f"trimmed_mv = {trimmed:.6g}")

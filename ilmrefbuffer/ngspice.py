@@ -4,6 +4,7 @@ import re
 import subprocess
 
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (-?[0-9.]+)")
+FAILURES = re.compile(r"\berror\b|no convergence|singular matrix", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -19,8 +20,8 @@ class Session:
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
         self.run("set num_threads=1")
 
-    def run(self, *commands):
-        """Send commands and return ngspice's output lines; any error line raises."""
+    def run(self, *commands, failures=FAILURES):
+        """Send commands and return ngspice's output lines; any line that failures matches raises."""
         self.count += 1
         marker = f"__done_{self.count}__"
         for command in (*commands, f"echo {marker}"):
@@ -37,7 +38,7 @@ class Session:
             if line.strip() == marker:
                 break
             lines.append(line)
-        errors = [line for line in lines if re.search(r"\berror\b|no convergence|singular matrix", line, re.I)]
+        errors = [line for line in lines if failures.search(line)]
         if errors:
             raise SimulationError(f"ngspice: {errors[0].strip()} (after {commands!r})")
         return lines

@@ -244,7 +244,37 @@ three recorded attempts stay in signoff/pending with their best figure.
 - **Trim seed 24 stops in its code walk.** In the whole run at a5288fd the walk of the 32
   codes at 27 C needed gmin stepping at 46 points and the transient fallback at one, and then
   failed at a point where gmin stepping, source stepping and the fallback all failed. The
-  other 29 seeds complete. Not mended (see signoff/pending).
+  other 29 seeds complete. Every restart was at a code step inside a whole code, never at a
+  tap or supply move. The trim DAC's bit inverters switch at about 0.41 VDD and turn their
+  unit current over within some 30 mV of pin voltage, and a quarter step moves a pin by
+  0.8 V, straight across that point, from where Newton iteration does not follow even with
+  itl2 at 1000. A 1e15 ohm shunt on every node and eighth or sixteenth steps did not mend
+  it. Fix: the middle half of each code step is taken in steps of 1/32, and each walk starts
+  one tap step short of its first reading, so that no reading is a point solved from
+  scratch. All 30 seeds complete in about 50 s each instead of 7 minutes, and the 29 that
+  completed before give the same codes and figures (run by hand from the folders of the
+  whole run at a5288fd, extracted core).
 - **Idle testbench fell back to a transient operating point** at seeds 1, 21 and 24 of both
-  ss -40 C corners in the same run. Its figures met the rows, but such a point may float, so
-  it stays listed under operating_point in signoff/pending.
+  ss -40 C corners in the same run. The point is the one at zero supply, where A2's replica
+  gates touch only gates and capacitors, and KLU called them singular. A 1e15 ohm shunt on
+  every node cleared those seeds but seed 2 then fell back. Fix: the idle, settle and
+  start-up testbenches start with uic, every node at 0 V, which is the state a real
+  powered-down part starts from, so they need no operating point. Idle at seed 2 of
+  ss_3v0_m40 gives the same figures within 0.01 uA of supply current, and settle at
+  ss_3v6_m40 and ss_3v0_m40 and startup at ss_3v0_m40 and ff_3v6_105 the same figures as
+  before (signoff sim, extracted core).
+- **Stability runs grew to 6 to 11 GB each.** ngspice kept every node of all 87 AC plots,
+  and five such runs beside the trim seeds exceeded the machine's 24 GB. The testbench now
+  saves only the break nodes and currents and destroys each case's plot once it is written.
+  A run at tt then stays at about 110 MB and takes 13 minutes alone.
+- **Stability cases still fell back to a transient at ss_3v0_m40** (11 of 87). Dynamic gmin
+  stepping stalled at about 5.4e-7 S, where the buffer's state under the added conductance
+  jumps between branches. The fallback ended unsettled, with A2's clamp node YN at 1.05 V
+  instead of at VDDB and OUT 2.5 mV off, so those figures were void, and the A2 cases'
+  bench servo cannot settle in a transient at all. More Newton iterations per step (itl2 at
+  200), reltol at 1e-3, the sparse solver and other shunts did not help, and one gmin step
+  ratio for every case only moved the failures to other cases. Fix: the stability
+  testbench drives ngspice through its pipe mode, as the trim testbench does, throws away
+  any attempt in which ngspice fell back to a transient, and solves the case again with the
+  next gmin step ratio from a fixed list. It prints each case that needed another ratio.
+  The trim testbench does the same for a whole walk.
