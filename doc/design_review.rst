@@ -35,7 +35,8 @@ a row says schematic or names a later run.
      - serious
      - A2's output drains have their own port A2OUT in ilmrefbuffer_open. The stability
        testbench breaks A2's loop there by Tian's method, so every A2 loop passes the break.
-     - stability: booster_pm_deg (50 degrees or less near 10 uA sinking at 16 columns, open)
+     - stability: booster_pm_deg (open at 10 uA, sourcing at ff_3v6_105 and sinking at
+       ss_3v6_m40)
    * - DR-3
      - At 0 and 1 column A2 fires on a small step and overshoots past the opposite threshold,
        so that the other half wakes and a limit cycle follows.
@@ -45,8 +46,9 @@ a row says schematic or names a later run.
        each half. The settle testbench runs 0, 1, 4 and 16 columns and reads the charge at
        A2OUT against each event once the line has settled (opposite_charge_pc, limit 1 pC).
        The idle testbench turns SEL off to leave 0 columns.
-     - settle (booster_opposite_charge, open at 1.60 pC at ss_3v0_m40 and 1.10 pC at
-       ff_3v6_105), idle; stability (booster_pm_deg at 0 to 16 columns, open)
+     - settle (booster_opposite_charge, 0.28 pC at worst over the five corners after each
+       idle clamp also clamps its capacitor's plate, signoff sim on the extracted core), idle;
+       stability (booster_pm_deg at 0 to 16 columns, open)
    * - DR-4
      - The trimmed offset over 30 seeds passes at the median but not at 3 sigma.
      - moderate
@@ -118,15 +120,19 @@ a row says schematic or names a later run.
        testbench on the extracted core gives hysteresis_mv of 1.1e-05 mV at tt, 6.5e-05 mV
        at ss_3v0_m40, 6.1e-05 mV at ss_3v6_m40, 3.2e-06 mV at ss_3v0_105 and 4.0e-06 mV at
        ff_3v6_105 with no fallback note (signoff sim, one
-       corner each, no mismatch). The trim testbench now completes its samples (sparse solver).
-       The stability testbench still fell back to a transient at two of 87 cases at tt, where
-       any single 1e-15 S shunt converged and a 1e15 or 1e13 ohm shunt on every node moved no
-       node by more than 0.5 mV. With a 1e15 ohm shunt in that testbench all 87 cases at tt
-       converge by gmin stepping, but at ss_3v0_m40 some cases still fall back (11 of 87 in the
-       whole run at a5288fd), which ones moving with the shunt and with any edit. The idle
-       testbench fell back at seeds 1, 21 and 24 of both ss -40 C corners in that run.
-     - static (hysteresis_mv, a project row), stability, trim; the stability part is open in
-       the pending list (operating_point)
+       corner each, no mismatch). At ss_3v0_m40 the stability testbench still fell back in 11
+       of 87 cases, where dynamic gmin stepping stalled at about 5.4e-7 S and the fallback
+       ended unsettled (A2's clamp node YN at 1.05 V instead of VDDB). No shunt, tolerance or
+       single gmin step ratio mended every case. The stability testbench now drives ngspice
+       through its pipe mode, throws away an attempt that fell back and solves the case again
+       with the next gmin step ratio of a fixed list. It completes all 87 cases at each of the
+       five corners, one case at ss_3v0_m40 needing a second ratio. The trim walk takes the
+       middle of each code step in steps of 1/32, where the DAC's inverters switch, so all 30
+       seeds complete, and it retries a walk the same way (seed 11 at -40 C). The idle, settle
+       and start-up testbenches start powered down with uic and need no operating point
+       (signoff sim, one corner each, and the trim seeds by hand from the folders of the whole
+       run at a5288fd).
+     - static (hysteresis_mv, a project row), stability, trim, idle
    * - RV-2
      - phase_margin and booster_phase_margin have figures at 0 columns only.
      - serious
@@ -134,9 +140,12 @@ a row says schematic or names a later run.
        copies of the buffer so each case costs one operating point, and its figures script
        refuses a case set that is not exactly 51 A1 and 36 A2 cases. With A2 replaced by a
        stub, A1's loop gave 69.2 degrees or more over all 51 cases at tt (schematic). With A2
-       in and the extracted core, all 87 cases complete at tt: A1 68.8 degrees or more, A2
-       50.2 degrees at worst (sinking 10 uA at 16 columns). The cold corners are not complete.
-     - stability at every corner (open)
+       in and the extracted core, all 87 cases complete at every corner (signoff sim, one
+       corner each). A1 gives 68.2 degrees or more (ff_3v6_105). A2 misses the row at
+       ff_3v6_105 sourcing 10 uA (-22 to -56 degrees, where its source idle clamp is half
+       released) and at ss_3v6_m40 sinking 10 uA (26.9 to 44.6 degrees), and gives 50.2
+       degrees at tt.
+     - stability at every corner; booster_phase_margin is open
    * - RV-3
      - The rising 16-column step at the cold ss corners settles in about 10 us, because A2's
        sense reference is left at a rail and A1's boost and A2's drive fall with the PTAT
@@ -178,12 +187,15 @@ a row says schematic or names a later run.
    * - RV-7
      - The layout fault planned in the input pairs' centroid can move no figure.
      - moderate
-     - The layout fault is a reordering of the script's floor plan that puts A2's PMOS rows at
-       the far end of the core. LVS and DRC pass it, and lumped estimates of the longer wires
-       on A2's request nodes drop booster_pm_deg at ff_3v6_105 from 61 to 47 degrees. It
-       needs the stability testbench on the extracted core, which stops at RV-1, so the fault
-       is not planted yet.
-     - pending (fault_layout)
+     - The layout fault (tests/faults/a2_pmos_far.patch) is a reordering of the script's floor
+       plan that puts A2's PMOS rows at the far end of the core, so that every net between
+       A2's PMOS and NMOS devices crosses the core. LVS and DRC pass it (area 102575 um2).
+       Lumped estimates of the longer wires on A2's request nodes had dropped booster_pm_deg
+       at ff_3v6_105 from 61 to 47 degrees. On the extracted core the buffer then fails to
+       settle the line: 13 of 16 events do not settle within the 14 us window at ss_3v6_m40 and at
+       ss_3v0_m40 (signoff sim settle on the patched copy), so the fault names settle_time,
+       whose testbench is far shorter than the stability one.
+     - faults: a2_pmos_far
    * - RP-1
      - With about 1 uA at the edge of A2's dead zone the hand-off to A1's share through Rz lies
        near 130 mV, so the tail to 5 mV takes 3.8 to 4.5 us.
@@ -198,8 +210,10 @@ a row says schematic or names a later run.
      - serious
      - The trim testbench lays its readings and ranges on one walk of a swept bench source,
        so only the first point of each temperature starts from scratch. After the RV-1 fixes
-       a seed takes about 7 minutes, and 29 of 30 complete in the whole run at a5288fd.
-     - trim over 30 seeds (open for seed 24), one whole CI run, timed
+       a seed took about 7 minutes, nearly all of it in restarts where a quarter code step
+       crossed a DAC inverter's switching point. With the middle of each code step taken in
+       steps of 1/32 a seed takes about 50 s, and all 30 complete.
+     - trim over 30 seeds, one whole CI run, timed
    * - RP-3
      - LVS of the core: A2's NMOS bodies on VSSB cannot be drawn in the common substrate.
      - serious
@@ -211,7 +225,7 @@ a row says schematic or names a later run.
      - The fallback layout fault (Rz short) never reaches a row, since LVS stops it first.
      - serious
      - See RV-7.
-     - pending (fault_layout)
+     - faults: a2_pmos_far
    * - RP-5
      - settle.sp probes a device inside A2 by instance name, which extraction renumbers.
      - serious

@@ -37,8 +37,15 @@ again to 10 us.
 
 At trim codes 0 and 31 (tt) the static testbench gives an error of 0.524 and 0.500 mV and an
 offset of -15.65 and +15.17 mV, with a hysteresis of 0.0003 mV, and needs no transient
-fallback. The stability testbench at codes 0 and 31 was not run, because it already stops at a
-failed operating point at code 16.
+fallback. The stability testbench at codes 0 and 31 ran at commit e56c52f (`signoff sim
+signoff/ilmrefbuffer.toml static stability --corner tt --at trim_code=N`, the same as
+`make crossings`). It completes all 87 cases at both codes, 14 of them at code 0 and 5 at
+code 31 solved with a second gmin step ratio after ngspice fell back to a transient.
+
+| trim code | pm_deg (A1) | booster_pm_deg (A2) | static error_mv |
+|---|---|---|---|
+| 0 | 70.1 to 79.2 | 50.5 to 142.5 | 0.519 |
+| 31 | 68.9 to 79.2 | 49.8 to 142.2 | 0.502 |
 
 ## What they show
 
@@ -49,4 +56,7 @@ failed operating point at code 16.
   kept in signoff/pending under booster_dead_zone.
 - Quiescent current reaches 65.2 uA at ff_3v0_105. The quiescent row binds at tt only, so this
   is recorded, not judged.
+- A2's loop gives 49.8 degrees at code 31 (tt, sinking 10 uA at 16 columns), just under the
+  50 degree row. It is listed under booster_phase_margin in signoff/pending with the corners
+  that miss the row.
 - Every other block works at every crossing.

@@ -278,3 +278,20 @@ three recorded attempts stay in signoff/pending with their best figure.
   any attempt in which ngspice fell back to a transient, and solves the case again with the
   next gmin step ratio from a fixed list. It prints each case that needed another ratio.
   The trim testbench does the same for a whole walk.
+- **Opposite-half charge of 1.60 pC at ss_3v0_m40 and 1.10 pC at ff_3v6_105.** Split into
+  A2's two Miller capacitors and its output devices, the charge on the worst event (rising
+  0-column step at ss_3v0_m40) was 1.08 pC through the source capacitor, 0.47 pC through the
+  sink capacitor and 0.14 pC through the output devices, so the sink output was not
+  conducting. Once the source sensor had released its clamp late in the rise, CP sat at VDDB
+  plus the zero resistor's drop, and the rest of the rise pushed GP about 70 mV above VDDB,
+  where nothing holds it, since XMPD is off in that direction. The clamp's return 0.8 us
+  after the line had arrived put 10.8 pF times that step into the line. Falling events are
+  the mirror case on GN. XMYN at 100 nA or 50 nA cost the sink loop 2.9 or 1.5 degrees at tt
+  and would not have reached the source capacitor's share. Plate clamps alone left 0.89 pC
+  on a 1-column line change, and a clamp that returned below about 1 uA of output latched
+  the 10 uA source case off. Fix: each idle clamp also clamps its capacitor's plate (XCLPC,
+  XCLNC), XDTP draws about 12.5 nA from a GP near VDDB so that a released GP stays just
+  below it, and XRMN is 1.3 um long, which gives the sink loop about 1 degree. The worst
+  opposite charge is 0.28 pC (ss_3v0_105), settle_time 7.82 us (ss_3v6_m40), and the
+  0-column overshoot about doubles to 106 mV at ff_3v6_105, since the relaxing plate had
+  damped the end of the step (signoff sim settle at all five corners, extracted core).
