@@ -38,14 +38,18 @@ class Bench:
         """One AC run from a true operating point, trying the gmin ratios in turn."""
         for factor in GMIN_FACTORS:
             lines = self.session.run(f"option gminfactor={factor}", "ac dec 20 10 1g", "echo plot $curplot",
-                                     failures=FAILURES)
+                                     failures=None)
+            if any(FALLBACK in line for line in lines):
+                self.session.run("destroy all")
+                continue
+            errors = [line for line in lines if FAILURES.search(line)]
+            if errors:
+                raise SimulationError(f"ngspice: {errors[0].strip()} ({name})")
             if f"plot {AC_PLOT}" not in lines:
                 raise SimulationError(f"no AC result for {name}")
-            if not any(FALLBACK in line for line in lines):
-                if factor != GMIN_FACTORS[0]:
-                    self.retried.append((name, factor))
-                return
-            self.session.run("destroy all")
+            if factor != GMIN_FACTORS[0]:
+                self.retried.append((name, factor))
+            return
         raise SimulationError(f"no operating point for {name} with any gmin ratio {GMIN_FACTORS}")
 
     def write(self, loop, level, columns, current, probe_a, probe_b, brk):

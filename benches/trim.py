@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ilmrefbuffer.measure import MeasureError, read_table  # noqa: E402
-from ilmrefbuffer.ngspice import Session, SimulationError  # noqa: E402
+from ilmrefbuffer.ngspice import FAILURES, Session, SimulationError  # noqa: E402
 from ilmrefbuffer.trim import CODES, LEVELS, MID_CODE, TrimError, trim  # noqa: E402
 
 SUPPLIES = (3.0, 3.3, 3.6)
@@ -187,12 +187,15 @@ class Bench:
                 f"dc vwalk {first} {last} 1",
                 "let offset_mv = 1000*(v(xline.col15) - v(tap))",
                 "let code_v = v(code)",
-                f"wrdata {name} offset_mv code_v")
+                f"wrdata {name} offset_mv code_v", failures=None)
             if not any(FALLBACK in line for line in lines):
                 break
             self.retried.append((name, factor))
         else:
             raise SimulationError(f"{name}: every gmin ratio {GMIN_FACTORS} needed the transient fallback")
+        errors = [line for line in lines if FAILURES.search(line)]
+        if errors:
+            raise SimulationError(f"ngspice: {errors[0].strip()} ({name})")
         ran_at = self.session.temperatures(lines)
         if not ran_at or any(abs(t - temperature) > 1e-6 for t in ran_at):
             raise SimulationError(f"walk ran at {ran_at} C, not at {temperature} C")

@@ -21,7 +21,8 @@ class Session:
         self.run("set num_threads=1")
 
     def run(self, *commands, failures=FAILURES):
-        """Send commands and return ngspice's output lines; any line that failures matches raises."""
+        """Send commands and return ngspice's output lines; any line that failures matches
+        raises, and failures=None leaves every check to the caller."""
         self.count += 1
         marker = f"__done_{self.count}__"
         for command in (*commands, f"echo {marker}"):
@@ -38,7 +39,7 @@ class Session:
             if line.strip() == marker:
                 break
             lines.append(line)
-        errors = [line for line in lines if failures.search(line)]
+        errors = [line for line in lines if failures and failures.search(line)]
         if errors:
             raise SimulationError(f"ngspice: {errors[0].strip()} (after {commands!r})")
         return lines

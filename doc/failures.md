@@ -292,6 +292,23 @@ three recorded attempts stay in signoff/pending with their best figure.
   the 10 uA source case off. Fix: each idle clamp also clamps its capacitor's plate (XCLPC,
   XCLNC), XDTP draws about 12.5 nA from a GP near VDDB so that a released GP stays just
   below it, and XRMN is 1.3 um long, which gives the sink loop about 1 degree. The worst
-  opposite charge is 0.28 pC (ss_3v0_105), settle_time 7.82 us (ss_3v6_m40), and the
-  0-column overshoot about doubles to 106 mV at ff_3v6_105, since the relaxing plate had
-  damped the end of the step (signoff sim settle at all five corners, extracted core).
+  opposite charge is 0.28 pC (ss_3v0_105), and the 0-column overshoot about doubles to
+  106 mV at ff_3v6_105, since the relaxing plate had damped the end of the step (signoff sim
+  settle at all five corners, extracted core).
+- **A2's loop had no phase margin sourcing 10 uA at ff_3v6_105** (-22 to -56 degrees, loop
+  gain 46.9 at DC), once the stability testbench first completed there. XMYP, YP's
+  pull-down, had gone from 25 to 100 nA (155 nA at ff 105 C) without XPYP, so the source
+  clamp needed about four times the excess current to let go and still held GP up to about
+  11 uA of output. Between, it regulated GP as an inner loop. XNZ1 and XNZ2 four times
+  wider stopped the settle transient at ss_3v6_m40 with "timestep too small". Fix: XPYP is
+  x30 (x20 and x40 were run too), so the clamp lets go at about 5.5 uA, and the case gives
+  91 and 77 degrees at 0 and 16 columns. Rising events settle 0.3 to 0.95 us later, since
+  the old clamp had cut a sourcing tail after the overshoot, and settle_time is 7.92 us at
+  ss_3v6_m40 (signoff sim settle at all five corners, stability at ff_3v6_105, extracted
+  core).
+- **A2's loop at 27.8 degrees sinking 10 uA at ss_3v6_m40** (16 columns, 46 at 0 columns)
+  and 49.3 at ff_3v6_105. The sink half's DC loop gain at 10 uA is 11.2 there against 6.1
+  at tt, while the line's pole at 16 columns stays where it is. XMYN at 50 or 100 nA cost
+  1.5 or 2.9 degrees at tt, and XRMN at 1.3 um gained about 1 degree. Not mended: it needs
+  less sensor gain near the dead zone or a lower crossover for the sink half, each of which
+  slows the falling steps that set settle_time. booster_phase_margin stays open.
