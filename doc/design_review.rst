@@ -131,7 +131,8 @@ a row says schematic or names a later run.
        seeds complete, and it retries a walk the same way (seed 11 at -40 C). The idle, settle
        and start-up testbenches start powered down with uic and need no operating point
        (signoff sim, one corner each, and the trim seeds by hand from the folders of the whole
-       run at a5288fd).
+       run at a5288fd). In the CI run of de9b2ae no testbench carried a fallback note, and no
+       stability case needed a second ratio, while three trim walks did.
      - static (hysteresis_mv, a project row), stability, trim, idle
    * - RV-2
      - phase_margin and booster_phase_margin have figures at 0 columns only.
@@ -160,8 +161,10 @@ a row says schematic or names a later run.
        down by 25 nA through 40 fF of wiring. With 100 nA there the rising 16-column step
        settles in 6.84 us at ss_3v6_m40 and 6.75 us at ss_3v0_m40, and the falling one in 7.88
        and 7.71 us (signoff sim settle on the circuit of a5288fd, extracted core; the whole
-       run at a5288fd gave the same 7.88 us). The 6.4 us aim is met at tt and ff_3v6_105 only.
-     - settle at every corner (settle_time met at all five, 7.88 us worst)
+       run at a5288fd gave the same 7.88 us). Scaling the source clamp's pull-up for A2's phase
+       margin later gave some of this back: the worst event is 7.92 us at ss_3v6_m40 in the
+       CI run of de9b2ae. The 6.4 us aim is met at tt and ff_3v6_105 only.
+     - settle at every corner (settle_time met at all five, 7.92 us worst)
    * - RV-4
      - At 0 columns the full-scale step overshoots by 0.18 V rising and 0.25 V falling.
      - moderate
@@ -181,20 +184,24 @@ a row says schematic or names a later run.
      - CI took 31 minutes, 30 of them in stability runs at signoff's time limit.
      - moderate
      - Stability costs one operating point a case, the idle testbench is shorter, the trim
-       testbench walks one DC path, and every testbench but the trim walk uses KLU. The whole
-       run at a5288fd took 53 minutes on 8 cores (86 at d6fa0d1), against the aim of 30.
+       testbench walks one DC path, and every testbench but the trim walk uses KLU. The
+       stability testbench keeps only its probes, and the trim walk no longer restarts at
+       every code. The whole CI run of de9b2ae took 29 minutes on 8 cores (53 at a5288fd and
+       86 at d6fa0d1), against the aim of 30.
      - one whole CI run, timed
    * - RV-7
      - The layout fault planned in the input pairs' centroid can move no figure.
      - moderate
      - The layout fault (tests/faults/a2_pmos_far.patch) is a reordering of the script's floor
-       plan that puts A2's PMOS rows at the far end of the core, so that every net between
-       A2's PMOS and NMOS devices crosses the core. LVS and DRC pass it (area 102575 um2).
-       Lumped estimates of the longer wires on A2's request nodes had dropped booster_pm_deg
-       at ff_3v6_105 from 61 to 47 degrees. On the extracted core the buffer then fails to
-       settle the line: 13 of 16 events do not settle within the 14 us window at ss_3v6_m40 and at
-       ss_3v0_m40 (signoff sim settle on the patched copy), so the fault names settle_time,
-       whose testbench is far shorter than the stability one.
+       plan that draws A2's PMOS rows above its Miller capacitors and Rz instead of below
+       them, so that every net between A2's PMOS and NMOS devices runs past those rows. LVS
+       and DRC pass it (area 103211 um2). For the first form of the fault, the rows at the far
+       end of the core, lumped estimates of the longer wires on A2's request nodes had dropped
+       booster_pm_deg at ff_3v6_105 from 61 to 47 degrees. On the extracted core the settle testbench misses 8 us in 14 of 16 events at ss_3v6_m40, 9 at
+       ss_3v0_m40, 4 at ss_3v0_105 and 2 at tt (signoff sim settle on the patched copy of
+       de9b2ae). The first form broke the settle transient at ss_3v6_m40 with "timestep too
+       small" once the clamps had changed, and signoff does not count a run that stops as a
+       catch.
      - faults: a2_pmos_far
    * - RP-1
      - With about 1 uA at the edge of A2's dead zone the hand-off to A1's share through Rz lies

@@ -28,42 +28,47 @@ VIN ──►(+) A1 ──────────┬─────────
 ## Results
 
 Figures are from one whole `signoff run` of both configurations in a clean clone at commit
-a5288fd, over the five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and
+de9b2ae, over the five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and
 -40 C, 3.0 V and 105 C; ff at 3.6 V and 105 C) and 30 fixed mismatch seeds where a row asks for
-them, unless a row names a `signoff sim` run of one testbench at one corner. The core (A1, A2
-and Rz) is drawn, so every testbench runs its extracted netlist (capacitance only) with the
-schematic bias, trim DAC and switches. The margin is taken against the limit at the worst
-corner.
+them. The core (A1, A2 and Rz) is drawn, so every testbench runs its extracted netlist
+(capacitance only) with the schematic bias, trim DAC and switches. The margin is taken
+against the limit at the worst corner.
 
 | row | limit | figure, worst corner | margin | from | status |
 |---|---|---|---|---|---|
-| function_typical, 16 events from 0 to 16 columns at tt | 8 us | 6.24 us | 22 % | extracted | met |
-| settle_time, the same at every corner | 8 us | 7.88 us at ss_3v6_m40 (falling 16-column step) | 1.5 % | extracted | met |
-| settle_time_stretch | 5 us | 7.88 us at ss_3v6_m40 | | extracted | stretch, missed |
-| phase_margin, A1's loop | 50 deg | 68.8 deg at tt over all 51 cases (signoff sim, tt alone); in the whole run three corners reached the 30 minute limit | | extracted | open |
-| booster_phase_margin, A2's loop | 50 deg | 50.2 deg at tt over all 36 cases (same tt run, sinking 10 uA at 16 columns) | | extracted | open |
-| bias_startup | 20 us | 11.15 us at ss_3v0_m40 | 44 % | extracted | met |
+| function_typical, 16 events from 0 to 16 columns at tt | 8 us | 6.27 us | 22 % | extracted | met |
+| settle_time, the same at every corner | 8 us | 7.92 us at ss_3v6_m40 (falling 16-column step) | 1.0 % | extracted | met |
+| settle_time_stretch | 5 us | 7.92 us at ss_3v6_m40 | | extracted | stretch, missed |
+| phase_margin, A1's loop, 51 cases a corner | 50 deg | 65.2 deg at ff_3v6_105 | 30 % | extracted | met |
+| booster_phase_margin, A2's loop, 36 cases a corner | 50 deg | 27.8 deg at ss_3v6_m40 (sinking 10 uA, 16 columns); 51.2 deg at tt | | extracted | open |
+| bias_startup | 20 us | 11.17 us at ss_3v0_m40 | 44 % | extracted | met |
 | startup_branch_current (project row) | 0.1 uA | 1.6e-06 uA at ff_3v6_105 | 99 % | extracted | met |
 | static_error | 1.5 mV | 0.097 mV at ff_3v6_105 | 94 % | extracted | met |
-| static_hysteresis (project row) | 0.05 mV | 6.5e-05 mV at ss_3v0_m40, no transient fallback at any corner | 99 % | extracted | met |
-| trimmed_offset, 30 seeds at tt | 3 mV | 1.34 mV (seed 28) over 29 seeds; seed 24 stops at an operating point | | extracted | open |
-| held_offset, 30 seeds | 5 mV | 1.50 mV (seed 28) over 29 seeds | | extracted | open |
-| trim_range, 30 seeds at tt | 0 mV | 12.7 mV of reach (seed 5) over 29 seeds | | extracted | open |
+| static_hysteresis (project row) | 0.05 mV | 6.5e-05 mV at ss_3v0_m40 | 99 % | extracted | met |
+| trimmed_offset, 30 seeds at tt | 3 mV | 1.36 mV (seed 30) | 55 % | extracted | met |
+| trimmed_offset_stretch | 1.5 mV | 1.36 mV (seed 30) | | extracted | stretch, met |
+| held_offset, 30 seeds | 5 mV | 1.71 mV (seed 30) | 66 % | extracted | met |
+| trim_range, 30 seeds at tt | 0 mV | 12.3 mV of reach (seed 11) | | extracted | met |
 | quiescent_current, tt | 60 uA | 49.1 uA | 18 % | extracted | met |
-| booster_idle_current, every corner | 0.5 uA | 0.217 uA at ff_3v6_105 | 57 % | extracted | met |
-| booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.228 uA at ff_3v6_105, seed 23 | 54 % | extracted | met |
-| booster_opposite_charge (project row) | 1 pC | 1.60 pC at ss_3v0_m40 (0-column steps) | | extracted | open |
+| booster_idle_current, every corner | 0.5 uA | 0.254 uA at ff_3v6_105 | 49 % | extracted | met |
+| booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.275 uA at ff_3v6_105, seed 1 | 45 % | extracted | met |
+| booster_opposite_charge (project row) | 1 pC | 0.28 pC at ss_3v0_105 | 72 % | extracted | met |
 | model_agreement | 15 % | the model is not built yet | | | open |
-| core_area (drawn core's own row) | 106000 um2 | 91689 um2 | 14 % | layout | met |
-| core_quiescent (drawn core's own row) | 60 uA | 39.6 uA at ff_3v6_105 | 34 % | extracted | met |
+| core_area (drawn core's own row) | 106000 um2 | 92736 um2 | 12.5 % | layout | met |
+| core_quiescent (drawn core's own row) | 60 uA | 43.3 uA at ff_3v6_105 | 28 % | extracted | met |
 
-The drawn core has zero DRC errors and matches its schematic in LVS. The planted fault (A2's
-built-in offset reversed) is drawn again from the patched netlist, and signoff's fault check
-passed in the same run. The run ended `SIGNOFF FAIL` on the trim rows, which are open in
-signoff/pending now. Only `SIGNOFF PASS` is signed off, and this design is not: ngspice
-still needs its transient fallback at some operating points of the stability testbench at
-ss_3v0_m40 and of the idle testbench at the cold ss corners, and it fails at one trim seed.
-doc/failures.md has the details, and doc/crossings.md the corners that CI does not run.
+The drawn core has zero DRC errors and matches its schematic in LVS. No testbench of that run
+needed ngspice's transient fallback for a figure. The stability and trim testbenches throw
+away an attempt that fell back and solve it again with another gmin step ratio, and print
+each such case (three trim seeds at -40 C in that run). Both planted faults are drawn again
+from the patched files. A2's reversed built-in offset was caught by booster_idle_current.
+The layout fault in that run, A2's PMOS rows at the far end of the core, stopped a settle run
+instead of failing a row, so it was replaced by the milder slip of
+tests/faults/a2_pmos_far.patch, which fails settle_time at four corners (signoff sim on the
+patched copy). Only `SIGNOFF PASS` is signed off, and this design is not:
+booster_phase_margin misses at 10 uA, and the Python model, the tester sequence and the
+datasheet are the next issue. doc/failures.md has the details, and doc/crossings.md the
+corners that CI does not run.
 
 ## Blocks
 

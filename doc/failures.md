@@ -312,3 +312,8 @@ three recorded attempts stay in signoff/pending with their best figure.
   1.5 or 2.9 degrees at tt, and XRMN at 1.3 um gained about 1 degree. Not mended: it needs
   less sensor gain near the dead zone or a lower crossover for the sink half, each of which
   slows the falling steps that set settle_time. booster_phase_margin stays open.
+- **The layout fault stopped a settle run instead of failing a row.** With A2's PMOS rows at
+  the far end of the core, the patched copy's settle run at ss_3v6_m40 ended with "timestep
+  too small" once the clamps had changed (CI run of de9b2ae), and signoff does not count a
+  run that stops. The fault now draws those rows just above A2's capacitors and Rz instead,
+  which misses 8 us at four corners and completes at all five.
