@@ -54,8 +54,8 @@ a row says schematic or names a later run.
      - moderate
      - Input pairs of 200 um2 (NMOS) and 100 um2 (PMOS) per device. The trim testbench runs
        the production routine on 30 seeds.
-     - trim: trimmed_mv, held_mv, range_margin_mv over 30 seeds (1.34 mV, 1.50 mV and 12.7 mV
-       over 29 seeds in the whole run at a5288fd; seed 24 stops at an operating point, open)
+     - trim: trimmed_mv, held_mv, range_margin_mv over 30 seeds (1.36 mV, 1.71 mV and 12.3 mV
+       of reach over all 30 seeds in the CI run of de9b2ae)
    * - DR-5
      - Unequal slope factors give the NMOS pair more gm than the PMOS pair, which costs phase
        margin at the top of the range and shrinks the trim step there.
