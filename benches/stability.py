@@ -15,11 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from ilmrefbuffer.measure import MeasureError  # noqa: E402
-from ilmrefbuffer.ngspice import Session, SimulationError  # noqa: E402
+from ilmrefbuffer.ngspice import Session, SimulationError, fell_back  # noqa: E402
 import stability_figures  # noqa: E402
 
 GMIN_FACTORS = (3, 10, 30, 2, 5, 20)
-FALLBACK = "Transient op started"
 AC_PLOT = "ac1"  # every case starts with only the const plot left
 # KLU reports singular steps inside gmin stepping as warnings, and the stepping goes on.
 FAILURES = re.compile(r"\berror\b|no convergence", re.I)
@@ -39,7 +38,7 @@ class Bench:
         for factor in GMIN_FACTORS:
             lines = self.session.run(f"option gminfactor={factor}", "ac dec 20 10 1g", "echo plot $curplot",
                                      failures=None)
-            if any(FALLBACK in line for line in lines):
+            if fell_back(lines):
                 self.session.run("destroy all")
                 continue
             errors = [line for line in lines if FAILURES.search(line)]
@@ -122,7 +121,6 @@ def main():
     print(f"stability: {bench.cases} cases, {len(bench.retried)} solved with another gmin ratio")
     for name, factor in bench.retried:
         print(f"stability: {name} solved with gmin ratio {factor} after a transient fallback")
-    os.environ["SIGNOFF_DIR"] = str(folder)
     stability_figures.main()
 
 

@@ -16,7 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ilmrefbuffer.measure import MeasureError, read_table  # noqa: E402
-from ilmrefbuffer.ngspice import FAILURES, Session, SimulationError  # noqa: E402
+from ilmrefbuffer.ngspice import FAILURES, Session, SimulationError, fell_back  # noqa: E402
 from ilmrefbuffer.trim import CODES, LEVELS, MID_CODE, TrimError, trim  # noqa: E402
 
 SUPPLIES = (3.0, 3.3, 3.6)
@@ -31,7 +31,6 @@ CHOSEN = -1  # code placeholder, replaced by the bench source vchosen
 # ngspice falls back to a short transient whose end need not be an operating point, so
 # the walk is run again with the next gmin step ratio.
 GMIN_FACTORS = (10, 3, 30, 2, 5, 20)
-FALLBACK = "Transient op started"
 
 
 class Walk:
@@ -188,7 +187,7 @@ class Bench:
                 "let offset_mv = 1000*(v(xline.col15) - v(tap))",
                 "let code_v = v(code)",
                 f"wrdata {name} offset_mv code_v", failures=None)
-            if not any(FALLBACK in line for line in lines):
+            if not fell_back(lines):
                 break
             self.retried.append((name, factor))
         else:

@@ -192,7 +192,7 @@ a row says schematic or names a later run.
    * - RV-7
      - The layout fault planned in the input pairs' centroid can move no figure.
      - moderate
-     - The layout fault (tests/faults/a2_pmos_far.patch) is a reordering of the script's floor
+     - The layout fault (tests/faults/a2_pmos_above_caps.patch) is a reordering of the script's floor
        plan that draws A2's PMOS rows above its Miller capacitors and Rz instead of below
        them, so that every net between A2's PMOS and NMOS devices runs past those rows. LVS
        and DRC pass it (area 103211 um2). For the first form of the fault, the rows at the far
@@ -202,7 +202,7 @@ a row says schematic or names a later run.
        de9b2ae). The first form broke the settle transient at ss_3v6_m40 with "timestep too
        small" once the clamps had changed, and signoff does not count a run that stops as a
        catch.
-     - faults: a2_pmos_far
+     - faults: a2_pmos_above_caps
    * - RP-1
      - With about 1 uA at the edge of A2's dead zone the hand-off to A1's share through Rz lies
        near 130 mV, so the tail to 5 mV takes 3.8 to 4.5 us.
@@ -232,7 +232,7 @@ a row says schematic or names a later run.
      - The fallback layout fault (Rz short) never reaches a row, since LVS stops it first.
      - serious
      - See RV-7.
-     - faults: a2_pmos_far
+     - faults: a2_pmos_above_caps
    * - RP-5
      - settle.sp probes a device inside A2 by instance name, which extraction renumbers.
      - serious

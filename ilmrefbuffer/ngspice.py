@@ -5,6 +5,13 @@ import subprocess
 
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (-?[0-9.]+)")
 FAILURES = re.compile(r"\berror\b|no convergence|singular matrix", re.I)
+FALLBACK = "Transient op started"
+
+
+def fell_back(lines):
+    """Whether ngspice gave up on gmin and source stepping and took a transient's end as the
+    operating point, which need not be one."""
+    return any(FALLBACK in line for line in lines)
 
 
 class SimulationError(RuntimeError):

@@ -62,7 +62,7 @@ needed ngspice's transient fallback for a figure. The stability and trim testben
 away an attempt that fell back and solve it again with another gmin step ratio, and print
 each such case (three trim seeds at -40 C in that run). Both planted faults are drawn again
 from the patched files, and signoff's fault check passed: A2's reversed built-in offset is
-caught by booster_idle_current, and the layout slip of tests/faults/a2_pmos_far.patch (A2's
+caught by booster_idle_current, and the layout slip of tests/faults/a2_pmos_above_caps.patch (A2's
 PMOS rows drawn above its capacitors and Rz, which LVS and DRC pass) by settle_time. The run
 ended `SIGNOFF OPEN`, with every failing item in signoff/pending, and took 29 minutes on 8
 cores. Only `SIGNOFF PASS` is signed off, and this design is not:

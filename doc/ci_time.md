@@ -15,7 +15,7 @@ ngspice's KLU solver.
 | startup | 5 corners | 98 s mean, 100 s max | 8 min |
 | trim | 30 seeds at tt | 75 s mean, 279 s max | 38 min |
 | idle | 5 corners and 30 seeds at each | 27 s mean, 39 s max | 70 min |
-| faults a2_offset_reversed and a2_pmos_far | idle and settle at 5 corners, core drawn again | 144 s wall for both | about 12 min |
+| faults a2_offset_reversed and a2_pmos_above_caps | idle and settle at 5 corners, core drawn again | 144 s wall for both | about 12 min |
 
 The whole run took 29 minutes on 8 cores, against the aim of 30 (53 at a5288fd and 86 at
 d6fa0d1), and so did the run of 63adbfb, whose fault check took 212 s. Two changes made most of the difference:
