@@ -28,7 +28,7 @@ VIN ──►(+) A1 ──────────┬─────────
 ## Results
 
 Figures are from one whole `signoff run` of both configurations in a clean clone at commit
-63adbfb (the run of de9b2ae, with the same circuits, gave the same figures), over the five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and
+762c2f5 (the runs of de9b2ae and 63adbfb, with the same circuits, gave the same figures), over the five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and
 -40 C, 3.0 V and 105 C; ff at 3.6 V and 105 C) and 30 fixed mismatch seeds where a row asks for
 them. The core (A1, A2 and Rz) is drawn, so every testbench runs its extracted netlist
 (capacitance only) with the schematic bias, trim DAC and switches. The margin is taken

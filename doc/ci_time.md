@@ -18,7 +18,8 @@ ngspice's KLU solver.
 | faults a2_offset_reversed and a2_pmos_above_caps | idle and settle at 5 corners, core drawn again | 144 s wall for both | about 12 min |
 
 The whole run took 29 minutes on 8 cores, against the aim of 30 (53 at a5288fd and 86 at
-d6fa0d1), and so did the run of 63adbfb, whose fault check took 212 s. Two changes made most of the difference:
+d6fa0d1), and so did the runs of 63adbfb and 762c2f5, whose fault checks took 212 s and
+202 s. Two changes made most of the difference:
 
 - The trim walk had restarted from scratch at most code steps, where a quarter step moved a
   DAC pin across its inverter's switching point. With the middle of each code step taken in

@@ -263,11 +263,15 @@ three recorded attempts stay in signoff/pending with their best figure.
   ss_3v0_m40 gives the same figures within 0.01 uA of supply current, and settle at
   ss_3v6_m40 and ss_3v0_m40 and startup at ss_3v0_m40 and ff_3v6_105 the same figures as
   before (signoff sim, extracted core).
-- **Stability runs grew to 6 to 11 GB each.** ngspice kept every node of all 87 AC plots,
-  and five such runs beside the trim seeds exceeded the machine's 24 GB. The testbench now
+- **Stability runs grew to 6 to 11 GB each** in the whole run at db22910 (ngspice's own
+  warnings in the run logs). ngspice kept every node of all 87 AC plots, and five such runs
+  beside the trim seeds exceeded the machine's 24 GB. The testbench now
   saves only the break nodes and currents and destroys each case's plot once it is written.
-  A run at tt then stays at about 110 MB and takes 13 minutes alone.
-- **Stability cases still fell back to a transient at ss_3v0_m40** (11 of 87). Dynamic gmin
+  A run at tt then stays at about 110 MB and takes 13 minutes alone (signoff sim, extracted
+  core).
+- **Stability cases still fell back to a transient at ss_3v0_m40** (11 of 87, whole run at
+  db22910 and signoff sim of the same circuit, extracted core; the nodes below come from
+  single operating points of that corner's deck). Dynamic gmin
   stepping stalled at about 5.4e-7 S, where the buffer's state under the added conductance
   jumps between branches. The fallback ended unsettled, with A2's clamp node YN at 1.05 V
   instead of at VDDB and OUT 2.5 mV off, so those figures were void, and the A2 cases'
