@@ -15,11 +15,13 @@ VDDB vddb 0 pwl(0 0 5u {vdd})
 VSSB vssb 0 0
 
 * GAMMA TAP
-* Each 10 us level: move near the level with the column on, step 0.2 V onto it at 3 us
-* (A2 carries the step into the column), release the column at 7 us, read 9 to 10 us.
+* Each 10 us level: ramp near the level in 1 us with the column on, step 0.2 V onto it at
+* 3 us (A2 carries the step into the column), release the column at 7 us, read 9 to 10 us.
+* The ramps take fewer time points than 1.25 V steps, and the 0.2 V steps still have A2
+* carry charge into the column before each reading.
 VTAP tap 0 pwl(0 {l0+0.2} {start+3u} {l0+0.2} {start+3u+edge} {l0}
-+ {start+10u} {l0} {start+10u+edge} {l1-0.2} {start+13u} {l1-0.2} {start+13u+edge} {l1}
-+ {start+20u} {l1} {start+20u+edge} {l2-0.2} {start+23u} {l2-0.2} {start+23u+edge} {l2})
++ {start+10u} {l0} {start+11u} {l1-0.2} {start+13u} {l1-0.2} {start+13u+edge} {l1}
++ {start+20u} {l1} {start+21u} {l2-0.2} {start+23u} {l2-0.2} {start+23u+edge} {l2})
 RTAP tap vin 20k
 CTAP vin 0 1p   $ estimate of the tap's wiring to the resistor string
 
@@ -43,7 +45,8 @@ XLINE out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s1 vdd 0 column_line
 
 .control
 set num_threads=1
-tran 10n 40u 0 50n uic
+* 200 ns steps at most between the events, since every reading is a 1 us mean
+tran 10n 40u 0 200n uic
 meas tran ivdd0 avg i(vdd) from=19u to=20u
 meas tran ivddb0 avg i(vddb) from=19u to=20u
 meas tran ivssb0 avg i(vssb) from=19u to=20u

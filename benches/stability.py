@@ -1,63 +1,142 @@
-"""Stability testbench: every A1 and A2 case of benches/stability.sp in one ngspice process.
+"""Stability testbench: every A1 and A2 case of benches/stability.sp, through ngspice's pipe mode.
 
-Each case needs the whole buffer's operating point from scratch, which ngspice reaches by
-dynamic gmin stepping. Where the stepping stalls, ngspice falls back to a short transient
-whose end need not be an operating point, so such an attempt is thrown away and the case
-is solved again with another gmin step ratio. The ratios are tried in a fixed order.
+The cases come in groups that share a tap level and an A2 current and differ in the column
+count. The first case of each group is solved from scratch by dynamic gmin stepping. Its
+node voltages become the nodesets of a second deck, from which ngspice reaches each case
+of the group by Newton iteration in about a tenth of the time. A case whose Newton
+iteration fails goes on to gmin stepping from scratch. Where the stepping stalls, ngspice
+falls back to a short transient whose end need not be an operating point, so such an
+attempt is thrown away and the case is solved again with another gmin step ratio. The
+ratios are tried in a fixed order.
 """
 
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from ilmrefbuffer.measure import MeasureError  # noqa: E402
-from ilmrefbuffer.ngspice import Session, SimulationError, fell_back  # noqa: E402
+from ilmrefbuffer.ngspice import Session, SimulationError, fell_back, read_operating_point  # noqa: E402
 import stability_figures  # noqa: E402
 
 GMIN_FACTORS = (3, 10, 30, 2, 5, 20)
-AC_PLOT = "ac1"  # every case starts with only the const plot left
 # KLU reports singular steps inside gmin stepping as warnings, and the stepping goes on.
 FAILURES = re.compile(r"\berror\b|no convergence", re.I)
+STEPPING = "Starting dynamic gmin stepping"
+# VSPARE drives nothing, so the first select of the list leaves 0 columns on.
 SELECTS = ["vspare"] + [f"vsel{k}" for k in range(15, -1, -1)]
 A2_CURRENTS = ("10e-6", "-10e-6", "100e-6", "-100e-6", "1.5e-3", "-1.5e-3")
 
 
+@dataclass
+class Case:
+    loop: int
+    level: int
+    tap: float
+    columns: int
+    current: str = "0"
+
+    @property
+    def name(self):
+        if self.loop == 1:
+            return f"A1 at level {self.level}, {self.columns} columns"
+        return f"A2 at {self.current} A, {self.columns} columns"
+
+    def settings(self, supply):
+        """Every bench source, so that a case does not depend on the one before."""
+        injection = {1: "a", 2: "b"}[self.loop]
+        other = {1: "b", 2: "a"}[self.loop]
+        commands = [f"alter @v.xv.vbreak{injection}[acmag]=1", f"alter @i.xi.ibreak{injection}[acmag]=1",
+                    f"alter @v.xv.vbreak{other}[acmag]=0", f"alter @i.xi.ibreak{other}[acmag]=0",
+                    f"alter vtap dc={self.tap:.6g}", f"alter vhold dc={int(self.loop == 2)}",
+                    f"alter vtarget dc={self.current}"]
+        for count, select in enumerate(SELECTS):
+            commands.append(f"alter {select} dc={supply if count <= self.columns else 0:.6g}")
+        return commands
+
+
+def groups(supply):
+    """A1 at three levels, the middle one A1's current-switch point; A2 held by the bench
+    servo at each target current with the tap at VDD-0.3 V."""
+    result = []
+    for level, tap in ((1, 0.3), (2, supply - 0.9), (3, supply - 0.3)):
+        result.append([Case(1, level, tap, columns) for columns in range(len(SELECTS))])
+    for current in A2_CURRENTS:
+        result.append([Case(2, stability_figures.A2_LEVEL, supply - 0.3, columns, current)
+                       for columns in stability_figures.A2_COLUMNS])
+    return result
+
+
 class Bench:
-    def __init__(self, session, supply):
-        self.session = session
+    def __init__(self, folder, header, netlist, code, supply):
+        self.folder = folder
         self.supply = supply
+        self.circuit = (f".include {header}\n.include {netlist}\n.param trim_code={code:g}\n"
+                        f".include {ROOT / 'benches' / 'stability.sp'}\n")
         self.cases = 0
+        self.stepped = []
         self.retried = []
 
-    def solve(self, name):
-        """One AC run from a true operating point, trying the gmin ratios in turn."""
+    def deck(self, name, extra=""):
+        path = self.folder / name
+        path.write_text(f"ilmrefbuffer stability\n{self.circuit}{extra}.end\n")
+        return path
+
+    def analyse(self, session, analysis, plot, name):
+        """One analysis from a true operating point, trying the gmin ratios in turn; returns
+        whether gmin stepping was needed. Every case starts with only the const plot left,
+        so its result is the first plot of its kind."""
         for factor in GMIN_FACTORS:
-            lines = self.session.run(f"option gminfactor={factor}", "ac dec 20 10 1g", "echo plot $curplot",
-                                     failures=None)
+            lines = session.run(f"option gminfactor={factor}", analysis, "echo plot $curplot",
+                                failures=None)
             if fell_back(lines):
-                self.session.run("destroy all")
+                session.run("destroy all")
                 continue
             errors = [line for line in lines if FAILURES.search(line)]
             if errors:
                 raise SimulationError(f"ngspice: {errors[0].strip()} ({name})")
-            if f"plot {AC_PLOT}" not in lines:
-                raise SimulationError(f"no AC result for {name}")
+            if f"plot {plot}" not in lines:
+                raise SimulationError(f"no {analysis.split()[0]} result for {name}")
             if factor != GMIN_FACTORS[0]:
                 self.retried.append((name, factor))
-            return
+            return any(STEPPING in line for line in lines)
         raise SimulationError(f"no operating point for {name} with any gmin ratio {GMIN_FACTORS}")
 
-    def write(self, loop, level, columns, current, probe_a, probe_b, brk):
+    def nodesets(self, index, first):
+        """The first case solved from scratch, written as nodesets for its group's deck."""
+        with Session(self.deck(f"stability_scratch_{index}.sp"), self.folder,
+                     log=f"ngspice_scratch_{index}.log") as session:
+            session.run("option noopiter", *first.settings(self.supply))
+            self.analyse(session, "op", "op1", first.name)
+            session.run("set filetype=ascii", f"write stability_op_{index}.raw")
+        voltages = read_operating_point(self.folder / f"stability_op_{index}.raw")
+        return "".join(f".nodeset v({node})={value:.9g}\n" for node, value in voltages.items())
+
+    def group(self, index, cases):
+        extra = self.nodesets(index, cases[0])
+        with Session(self.deck(f"stability_group_{index}.sp", extra), self.folder,
+                     log=f"ngspice_group_{index}.log") as session:
+            session.run("set wr_singlescale", "set wr_vecnames", "set appendwrite",
+                        "save xv.a1out xv.fb xv.a2out xv.out v.xi.vbreaka#branch v.xi.vbreakb#branch")
+            for case in cases:
+                session.run(*case.settings(self.supply))
+                if self.analyse(session, "ac dec 20 10 1g", "ac1", case.name):
+                    self.stepped.append(case.name)
+                self.write(session, case)
+
+    def write(self, session, case):
         """Append one case, then drop its plot, since 87 whole plots took ngspice past 11 GB."""
-        self.session.run(
-            f"let loop = {loop} + 0*real(frequency)",
-            f"let case_level = {level} + 0*real(frequency)",
-            f"let case_ncol = {columns} + 0*real(frequency)",
-            f"let case_iload = {current} + 0*real(frequency)",
+        probe_a, probe_b, brk = {1: ("xv.a1out", "xv.fb", "vbreaka"),
+                                 2: ("xv.a2out", "xv.out", "vbreakb")}[case.loop]
+        session.run(
+            f"let loop = {case.loop} + 0*real(frequency)",
+            f"let case_level = {case.level} + 0*real(frequency)",
+            f"let case_ncol = {case.columns} + 0*real(frequency)",
+            f"let case_iload = {case.current} + 0*real(frequency)",
             f"let va_re = real(v({probe_a}))",
             f"let va_im = imag(v({probe_a}))",
             f"let vb_re = real(v({probe_b}))",
@@ -69,35 +148,6 @@ class Bench:
             "destroy all")
         self.cases += 1
 
-    def columns_off(self):
-        self.session.run(*(f"alter {select} dc=0" for select in SELECTS))
-
-    def a1(self):
-        """Columns switched on one at a time from the far end, at three levels; the middle
-        level is A1's current-switch point."""
-        self.session.run("alter @v.xv.vbreaka[acmag]=1", "alter @i.xi.ibreaka[acmag]=1")
-        for level, tap in ((1, 0.3), (2, self.supply - 0.9), (3, self.supply - 0.3)):
-            self.session.run(f"alter vtap dc={tap:.6g}")
-            self.columns_off()
-            for columns, select in enumerate(SELECTS):
-                self.session.run(f"alter {select} dc={self.supply:.6g}")
-                self.solve(f"A1 at level {level}, {columns} columns")
-                self.write(1, level, columns, 0, "xv.a1out", "xv.fb", "vbreaka")
-        self.session.run("alter @v.xv.vbreaka[acmag]=0", "alter @i.xi.ibreaka[acmag]=0")
-
-    def a2(self):
-        """A2 held at each target current by the bench servo, tap at VDD-0.3 V."""
-        self.session.run("alter @v.xv.vbreakb[acmag]=1", "alter @i.xi.ibreakb[acmag]=1",
-                         f"alter vtap dc={self.supply - 0.3:.6g}", "alter vhold dc=1")
-        for current in A2_CURRENTS:
-            self.session.run(f"alter vtarget dc={current}")
-            self.columns_off()
-            for columns, select in enumerate(SELECTS):
-                self.session.run(f"alter {select} dc={self.supply:.6g}")
-                if columns in stability_figures.A2_COLUMNS:
-                    self.solve(f"A2 at {current} A, {columns} columns")
-                    self.write(2, 3, columns, current, "xv.a2out", "xv.out", "vbreakb")
-
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -108,17 +158,15 @@ def main():
     for name in ("stability_voltage.txt", "stability_current.txt"):
         (folder / name).unlink(missing_ok=True)
 
-    deck = folder / "stability_run.sp"
-    deck.write_text(f"ilmrefbuffer stability\n.include {header}\n.include {netlist}\n"
-                    f".param trim_code={code:g}\n.include {ROOT / 'benches' / 'stability.sp'}\n.end\n")
-    with Session(deck, folder) as session:
-        session.run("set wr_singlescale", "set wr_vecnames", "set appendwrite",
-                    "save xv.a1out xv.fb xv.a2out xv.out v.xi.vbreaka#branch v.xi.vbreakb#branch")
-        bench = Bench(session, supply)
-        bench.a1()
-        bench.a2()
+    bench = Bench(folder, header, netlist, code, supply)
+    plan = groups(supply)
+    for index, cases in enumerate(plan):
+        bench.group(index, cases)
 
-    print(f"stability: {bench.cases} cases, {len(bench.retried)} solved with another gmin ratio")
+    print(f"stability: {bench.cases} cases in {len(plan)} groups, {len(bench.stepped)} needed gmin "
+          f"stepping from scratch, {len(bench.retried)} solved with another gmin ratio")
+    for name in bench.stepped:
+        print(f"stability: {name} needed gmin stepping from scratch")
     for name, factor in bench.retried:
         print(f"stability: {name} solved with gmin ratio {factor} after a transient fallback")
     stability_figures.main()

@@ -5,10 +5,11 @@
 .include benches/column_line.sp
 
 * SOLVER
-* Each case solves the whole buffer from scratch. A 1e15 ohm shunt on every node carries at
-* most 3.6 fA, and the operating point moves by less than 0.5 mV from 1e15 to 1e13 ohm. No
-* case converges by Newton iteration from scratch, so each goes straight to gmin stepping.
-.option rshunt=1e15 noopiter
+* A 1e15 ohm shunt on every node carries at most 3.6 fA, and the operating point moves by
+* less than 0.5 mV from 1e15 to 1e13 ohm. No case converges by Newton iteration from
+* scratch, so benches/stability.py sends the first case of each group straight to gmin
+* stepping (option noopiter) and starts the others from its nodesets.
+.option rshunt=1e15
 
 * SUPPLIES
 VDD vdd 0 {vdd}

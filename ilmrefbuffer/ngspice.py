@@ -18,10 +18,37 @@ class SimulationError(RuntimeError):
     """ngspice reported an error, died, or did not answer."""
 
 
+def read_operating_point(path):
+    """Node voltages of an operating point that ngspice wrote with `write` as an ASCII raw file.
+
+    Device-internal nodes (named with #) and branch currents are left out, since a deck
+    cannot give them a nodeset.
+    """
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        names = [lines[lines.index("Variables:") + 1 + k].split()[1] for k in range(count)]
+        start = lines.index("Values:") + 1
+        values = [float(line.split()[-1]) for line in lines[start:start + count]]
+    except (StopIteration, ValueError, IndexError):
+        raise SimulationError(f"{path}: not an ASCII raw file of one operating point") from None
+    if points != 1 or len(values) != count:
+        raise SimulationError(f"{path}: {points} points and {len(values)} of {count} values")
+    voltages = {name[2:-1]: value for name, value in zip(names, values)
+                if name.startswith("v(") and name.endswith(")") and "#" not in name}
+    if not voltages:
+        raise SimulationError(f"{path}: no node voltages")
+    return voltages
+
+
 class Session:
-    def __init__(self, deck, cwd):
+    def __init__(self, deck, cwd, log="ngspice_session.log"):
         self.count = 0
-        self.log = open(f"{cwd}/ngspice_session.log", "w")
+        self.log = open(f"{cwd}/{log}", "w")
         self.process = subprocess.Popen(
             ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=cwd, text=True,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, bufsize=1)
