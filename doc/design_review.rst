@@ -5,8 +5,9 @@ The plan was reviewed twice before the circuits were drawn up, by reading and ar
 only, then the first transistor-level buffer was reviewed from its runs, and the revised plan
 once more by reading. Each finding below is kept with its failing case, its severity, what
 was done about it and the run that covers it. Findings DR-1 to DR-9 come from the first
-review, R2-1 and R2-2 from the second, RV-1 to RV-7 from the review of the first buffer and
-RP-1 to RP-5 from the review of the revised plan. Figures for DR-1 to R2-2 are from schematic
+review, R2-1 and R2-2 from the second, RV-1 to RV-7 from the review of the first buffer,
+RP-1 to RP-5 from the review of the revised plan and RW-6 from the review of the drawn and
+extracted buffer. RW-1 to RW-5 of that review are not answered yet. Figures for DR-1 to R2-2 are from schematic
 runs. Figures for RV-1 to RP-5 are from runs of the extracted core with the schematic bias,
 trim DAC and switches (`signoff sim` on the commit that switched in the extracted core), unless
 a row says schematic or names a later run.
@@ -240,3 +241,27 @@ a row says schematic or names a later run.
        charge at that port against the event once the line is inside its settling band. No
        testbench probes a device inside buffer_core.
      - settle on the extracted core
+   * - RW-6
+     - The .ci/run of 5b4f815 took 58 minutes and 326 CPU minutes on another 8-core machine
+       and ended SIGNOFF FAIL, since the stability testbench passed signoff's 30-minute limit
+       for one command at tt, ss_3v0_m40 and ss_3v6_m40. On the developers' machine the same
+       runs take 13 to 15 minutes.
+     - serious
+     - Each of the 87 cases a corner was solved from scratch by dynamic gmin stepping, about
+       9 s of a 10 s case. The testbench now solves the first case of each of its nine groups
+       (a tap level for A1, a target current for A2) from scratch and starts the other cases
+       of the group from that point's nodesets, which ngspice finishes by Newton iteration in
+       about 1 s a case, the AC sweep included. A case whose Newton iteration fails goes on to
+       gmin stepping from scratch as before, and is printed. All 87 cases at tt and at
+       ss_3v0_m40 give the phase margins of the old testbench within 1.2e-5 degrees (signoff
+       sim of both versions, extracted core), and a corner takes 3.5 to 5 minutes. The groups
+       stay in one command, because signoff takes each row's figure from the one testbench of
+       that name and refuses two testbenches of one name. The idle testbench ramps between its
+       levels and takes steps of up to 200 ns between events, which moves booster_ua by at
+       most 0.1 % (tt, ss_3v0_m40 and ff_3v6_105). The whole .ci/run of 851d99c in a clean
+       clone with an empty HOME took 17.8 minutes and 123 CPU minutes on the session's 8-core
+       machine, the longest run 292 s (stability at ss_3v6_m40). Every figure of the results
+       table came out as the README gave it from the run of 762c2f5, but A2's margin at tt,
+       51.1 degrees against 51.2, which the old testbench also gives on 5b4f815 (51.105,
+       signoff sim tt).
+     - one whole CI run, timed (doc/ci_time.md)

@@ -27,8 +27,9 @@ VIN ──►(+) A1 ──────────┬─────────
 
 ## Results
 
-Figures are from one whole `signoff run` of both configurations in a clean clone at commit
-762c2f5 (the runs of de9b2ae and 63adbfb, with the same circuits, gave the same figures), over the five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and
+Figures are from one whole `.ci/run` (both configurations) in a clean clone with an empty HOME
+at commit 851d99c (the runs of de9b2ae, 63adbfb and 762c2f5, with the same circuits, gave the
+same figures), over the five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and
 -40 C, 3.0 V and 105 C; ff at 3.6 V and 105 C) and 30 fixed mismatch seeds where a row asks for
 them. The core (A1, A2 and Rz) is drawn, so every testbench runs its extracted netlist
 (capacitance only) with the schematic bias, trim DAC and switches. The margin is taken
@@ -40,7 +41,7 @@ against the limit at the worst corner.
 | settle_time, the same at every corner | 8 us | 7.92 us at ss_3v6_m40 (falling 16-column step) | 1.0 % | extracted | met |
 | settle_time_stretch | 5 us | 7.92 us at ss_3v6_m40 | | extracted | stretch, missed |
 | phase_margin, A1's loop, 51 cases a corner | 50 deg | 65.2 deg at ff_3v6_105 | 30 % | extracted | met |
-| booster_phase_margin, A2's loop, 36 cases a corner | 50 deg | 27.8 deg at ss_3v6_m40 (sinking 10 uA, 16 columns); 51.2 deg at tt | | extracted | open |
+| booster_phase_margin, A2's loop, 36 cases a corner | 50 deg | 27.8 deg at ss_3v6_m40 (sinking 10 uA, 16 columns); 51.1 deg at tt | | extracted | open |
 | bias_startup | 20 us | 11.17 us at ss_3v0_m40 | 44 % | extracted | met |
 | startup_branch_current (project row) | 0.1 uA | 1.6e-06 uA at ff_3v6_105 | 99 % | extracted | met |
 | static_error | 1.5 mV | 0.097 mV at ff_3v6_105 | 94 % | extracted | met |
@@ -58,14 +59,17 @@ against the limit at the worst corner.
 | core_quiescent (drawn core's own row) | 60 uA | 43.3 uA at ff_3v6_105 | 28 % | extracted | met |
 
 The drawn core has zero DRC errors and matches its schematic in LVS. No testbench of that run
-needed ngspice's transient fallback for a figure. The stability and trim testbenches throw
-away an attempt that fell back and solve it again with another gmin step ratio, and print
-each such case (three trim seeds at -40 C in that run). Both planted faults are drawn again
-from the patched files, and signoff's fault check passed: A2's reversed built-in offset is
-caught by booster_idle_current, and the layout slip of tests/faults/a2_pmos_above_caps.patch (A2's
-PMOS rows drawn above its capacitors and Rz, which LVS and DRC pass) by settle_time. The run
-ended `SIGNOFF OPEN`, with every failing item in signoff/pending, and took 29 minutes on 8
-cores. Only `SIGNOFF PASS` is signed off, and this design is not:
+needed ngspice's transient fallback for a figure. The stability testbench solves the first
+case of each group from scratch and starts the others from its nodesets, and prints each case
+that still needed gmin stepping (eight at ss_3v6_m40 in that run). The stability and trim
+testbenches throw away an attempt that fell back and solve it again with another gmin step
+ratio, and print each such case (three trim seeds at -40 C in that run). Both planted faults
+are drawn again from the patched files, and signoff's fault check passed: A2's reversed
+built-in offset is caught by booster_idle_current, and the layout slip of
+tests/faults/a2_pmos_above_caps.patch (A2's PMOS rows drawn above its capacitors and Rz, which
+LVS and DRC pass) by settle_time. The run ended `SIGNOFF OPEN`, with every failing item in
+signoff/pending, and took 18 minutes and 123 CPU minutes on 8 cores, its longest run 292 s
+(doc/ci_time.md). Only `SIGNOFF PASS` is signed off, and this design is not:
 booster_phase_margin misses at 10 uA, and the Python model, the tester sequence and the
 datasheet are the next issue. doc/failures.md has the details, and doc/crossings.md the
 corners that CI does not run.

@@ -1,7 +1,7 @@
 # CI time
 
-CPU time of each testbench on one thread, taken from the run folders of one whole `signoff
-run` of both configurations in a clean clone on an 8-core machine (commit de9b2ae). A run's
+CPU time of each testbench on one thread, taken from the run folders of one whole `.ci/run`
+in a clean clone with an empty HOME on the session's 8-core machine (commit 851d99c). A run's
 time is the span from its deck to its last file, so it includes ngspice's start and the post
 script. Every testbench runs the extracted core, and every testbench but the trim walk uses
 ngspice's KLU solver.
@@ -9,24 +9,33 @@ ngspice's KLU solver.
 | testbench | runs in CI | CPU per run | CPU in CI |
 |---|---|---|---|
 | layout, DRC, LVS and extraction of the core | 1 | under 1 min wall | under 1 min |
-| settle | 5 corners | 96 s mean, 102 s max | 8 min |
-| stability | 5 corners | 785 s mean, 918 s max | 65 min |
-| static | 5 corners | 6 s | under 1 min |
-| startup | 5 corners | 98 s mean, 100 s max | 8 min |
-| trim | 30 seeds at tt | 75 s mean, 279 s max | 38 min |
-| idle | 5 corners and 30 seeds at each | 27 s mean, 39 s max | 70 min |
-| faults a2_offset_reversed and a2_pmos_above_caps | idle and settle at 5 corners, core drawn again | 144 s wall for both | about 12 min |
+| settle | 5 corners | 99 s mean, 107 s max | 8.3 min |
+| stability | 5 corners | 217 s mean, 292 s max (ss_3v6_m40) | 18.1 min |
+| static | 5 corners | 6 s | 0.5 min |
+| startup | 5 corners | 91 s mean, 98 s max | 7.6 min |
+| trim | 30 seeds at tt | 67 s mean, 260 s max (seed 2) | 33.3 min |
+| idle | 5 corners and 30 seeds at each | 18 s mean, 22 s max | 45.5 min |
+| fault a2_offset_reversed | idle at 5 corners, core drawn again | 20 s mean | 1.7 min |
+| fault a2_pmos_above_caps | settle at 5 corners, core drawn again | 96 s mean | 8.0 min |
 
-The whole run took 29 minutes on 8 cores, against the aim of 30 (53 at a5288fd and 86 at
-d6fa0d1), and so did the runs of 63adbfb and 762c2f5, whose fault checks took 212 s and
-202 s. Two changes made most of the difference:
+The whole `.ci/run` took 17.8 minutes on 8 cores and 123 CPU minutes (user time of the whole
+command, 7386 s), against the aims of 30 minutes and 120 CPU minutes. The longest single run
+is the stability testbench at ss_3v6_m40, 292 s, under a third of signoff's 30-minute limit
+for one command. The same run at 5b4f815 took 29 minutes and 203 CPU minutes, 65 of them in
+stability runs of up to 15 minutes.
 
-- The trim walk had restarted from scratch at most code steps, where a quarter step moved a
-  DAC pin across its inverter's switching point. With the middle of each code step taken in
-  steps of 1/32 a seed takes about 75 s in CI instead of 7 minutes.
-- The stability testbench kept every node of its 87 AC plots, 6 to 11 GB a run, and five such
-  runs beside the trim seeds exceeded the machine's memory. It keeps only its probes now,
-  about 110 MB, and its slowest corner took 15 minutes.
+- The stability testbench solved each of its 87 cases from scratch, about 9 s of dynamic gmin
+  stepping against 1 s for the AC sweep. It now solves the first case of each of its nine
+  groups (a tap level or an A2 current) from scratch and starts the rest from that point's
+  nodesets, so it takes 3.5 to 5 minutes a corner instead of 13 to 15.
+- The idle testbench moves between its levels by 1 us ramps instead of 1.25 V steps, and takes
+  steps of up to 200 ns between events instead of 50 ns. A run takes 17 s instead of 21 s
+  alone, and 18 s instead of 27 s in CI. Its cost is now almost all at the power-up and the
+  events of each level, which are what it shows.
 
-The stability corners are now the longest single runs, so the whole run cannot finish in
-less than about 16 minutes however many cores it has.
+The stability groups stay in one command, because signoff takes each row's figure from the
+one testbench that bears the row's name and refuses two testbenches of one name.
+Adding A2's cases at three levels would bring the stability testbench to about 21 groups and
+159 cases, which by the rates above is about 8 minutes at tt and 10 at ss_3v6_m40, more than a
+third of the limit. Those cases need fewer scratch points before they are added (for example
+one for each level, shared by its currents where Newton iteration reaches them).

@@ -321,3 +321,19 @@ three recorded attempts stay in signoff/pending with their best figure.
   too small" once the clamps had changed (CI run of de9b2ae), and signoff does not count a
   run that stops. The fault now draws those rows just above A2's capacitors and Rz instead,
   which misses 8 us at four corners and completes at all five.
+- **Stability runs of 13 to 15 minutes a corner** (CI run of 5b4f815 on the review's machine,
+  where three corners passed signoff's 30-minute limit). Each of the 87 cases spent about 9 s
+  of dynamic gmin stepping before an AC sweep of 1 s. Warm starts across groups were tried
+  first, from one group's nodesets to the next group's first case: only A2 at 10 uA reached
+  100 uA by Newton iteration, and every change of tap level or of A2's direction fell back to
+  gmin stepping, which cost more than a fresh start. Fix: nodesets within a group (see
+  RW-6 in the design review). All 87 cases at tt and at ss_3v0_m40 agree with the old
+  testbench within 1.2e-5 degrees, and in the CI run of 851d99c eight A1 cases at level 3 of
+  ss_3v6_m40 still needed gmin stepping from scratch, none the transient fallback.
+- **The trim walk was not made cheaper.** KLU in place of the sparse solver gave the same
+  figures in 48 s against 50 s at tt, and code steps of 1/16 in place of 1/32 took 43 s.
+  Both leave the cost in the device evaluations of each DC point, so the walk is unchanged
+  (signoff sim trim at tt, no mismatch, extracted core).
+- **A2's margin at tt was given as 51.2 degrees** in the README and the open list. The
+  stability testbench as it stood on 5b4f815 gives 51.105 degrees (signoff sim tt, extracted
+  core), as the new one does, so the figure is corrected to 51.1 rather than changed.
