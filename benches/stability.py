@@ -4,10 +4,11 @@ The cases come in groups that share a tap level and an A2 current and differ in 
 count. The first case of each group is solved from scratch by dynamic gmin stepping. Its
 node voltages become the nodesets of a second deck, from which ngspice reaches each case
 of the group by Newton iteration in about a tenth of the time. A case whose Newton
-iteration fails goes on to gmin stepping from scratch. Where the stepping stalls, ngspice
-falls back to a short transient whose end need not be an operating point, so such an
-attempt is thrown away and the case is solved again with another gmin step ratio. The
-ratios are tried in a fixed order.
+iteration fails goes on to gmin stepping, whose first step still holds the nodesets, and
+ends at a true operating point like any other. Where the stepping stalls, ngspice falls
+back to a short transient whose end need not be an operating point, so such an attempt is
+thrown away and the case is solved again with another gmin step ratio. The ratios are
+tried in a fixed order.
 """
 
 import os
@@ -164,9 +165,9 @@ def main():
         bench.group(index, cases)
 
     print(f"stability: {bench.cases} cases in {len(plan)} groups, {len(bench.stepped)} needed gmin "
-          f"stepping from scratch, {len(bench.retried)} solved with another gmin ratio")
+          f"stepping, {len(bench.retried)} solved with another gmin ratio")
     for name in bench.stepped:
-        print(f"stability: {name} needed gmin stepping from scratch")
+        print(f"stability: {name} needed gmin stepping")
     for name, factor in bench.retried:
         print(f"stability: {name} solved with gmin ratio {factor} after a transient fallback")
     stability_figures.main()

@@ -252,13 +252,16 @@ a row says schematic or names a later run.
        (a tap level for A1, a target current for A2) from scratch and starts the other cases
        of the group from that point's nodesets, which ngspice finishes by Newton iteration in
        about 1 s a case, the AC sweep included. A case whose Newton iteration fails goes on to
-       gmin stepping from scratch as before, and is printed. All 87 cases at tt and at
-       ss_3v0_m40 give the phase margins of the old testbench within 1.2e-5 degrees (signoff
-       sim of both versions, extracted core), and a corner takes 3.5 to 5 minutes. The groups
+       gmin stepping, whose first step still holds the nodesets, and is printed (eight A1
+       cases at level 3 of ss_3v6_m40). All 87 cases at tt, ss_3v0_m40 and ss_3v6_m40 give
+       the phase margins of the old testbench within 3e-5 degrees, those eight within 1.1e-7
+       (signoff sim of both versions, extracted core), and a corner takes 3.5 to 5 minutes
+       instead of 12.5 to 15. The groups
        stay in one command, because signoff takes each row's figure from the one testbench of
        that name and refuses two testbenches of one name. The idle testbench ramps between its
        levels and takes steps of up to 200 ns between events, which moves booster_ua by at
-       most 0.1 % (tt, ss_3v0_m40 and ff_3v6_105). The whole .ci/run of 851d99c in a clean
+       most 0.1 % (signoff sim idle of both versions at tt, ss_3v0_m40 and ff_3v6_105,
+       extracted core). The whole .ci/run of 851d99c in a clean
        clone with an empty HOME took 17.8 minutes and 123 CPU minutes on the session's 8-core
        machine, the longest run 292 s (stability at ss_3v6_m40). Every figure of the results
        table came out as the README gave it from the run of 762c2f5, but A2's margin at tt,

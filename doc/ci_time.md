@@ -30,7 +30,8 @@ stability runs of up to 15 minutes.
   nodesets, so it takes 3.5 to 5 minutes a corner instead of 13 to 15.
 - The idle testbench moves between its levels by 1 us ramps instead of 1.25 V steps, and takes
   steps of up to 200 ns between events instead of 50 ns. A run takes 17 s instead of 21 s
-  alone, and 18 s instead of 27 s in CI. Its cost is now almost all at the power-up and the
+  alone (ngspice on the decks of `signoff sim` idle at tt of both versions, extracted core),
+  and 18 s instead of 27 s in CI. Its cost is now almost all at the power-up and the
   events of each level, which are what it shows.
 
 The stability groups stay in one command, because signoff takes each row's figure from the

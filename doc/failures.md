@@ -327,9 +327,10 @@ three recorded attempts stay in signoff/pending with their best figure.
   first, from one group's nodesets to the next group's first case: only A2 at 10 uA reached
   100 uA by Newton iteration, and every change of tap level or of A2's direction fell back to
   gmin stepping, which cost more than a fresh start. Fix: nodesets within a group (see
-  RW-6 in the design review). All 87 cases at tt and at ss_3v0_m40 agree with the old
-  testbench within 1.2e-5 degrees, and in the CI run of 851d99c eight A1 cases at level 3 of
-  ss_3v6_m40 still needed gmin stepping from scratch, none the transient fallback.
+  RW-6 in the design review). All 87 cases at tt, ss_3v0_m40 and ss_3v6_m40 agree with the
+  old testbench within 3e-5 degrees (signoff sim of both versions, extracted core). Eight A1
+  cases at level 3 of ss_3v6_m40 still need gmin stepping, which starts from the nodesets,
+  and none the transient fallback (CI run of 851d99c and signoff sim).
 - **The trim walk was not made cheaper.** KLU in place of the sparse solver gave the same
   figures in 48 s against 50 s at tt, and code steps of 1/16 in place of 1/32 took 43 s.
   Both leave the cost in the device evaluations of each DC point, so the walk is unchanged
