@@ -4,10 +4,13 @@ VENV := build/venv
 READY := $(VENV)/.ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-SYSTEM_BENCHES := settle stability static idle startup trim
+SYSTEM_BENCHES := settle stability static idle startup trim model
+MODEL_CORNERS := tt ss_3v0_m40 ss_3v6_m40 ss_3v0_105 ff_3v6_105
+MODEL_RUNS := $(MODEL_CORNERS:%=model-%)
+SIGNOFF_RUN ?= build/signoff/ilmrefbuffer
 BLOCK_BENCHES := a1_loop a1_dc a1_slew a2_step a2_idle a2_loop bias_gen bias_startup trim_dac column_switch
 
-.PHONY: all test unit signoff pending cases layout crossings $(SYSTEM_BENCHES) $(BLOCK_BENCHES)
+.PHONY: all test unit signoff pending cases layout crossings model-tables plots $(MODEL_RUNS) $(SYSTEM_BENCHES) $(BLOCK_BENCHES)
 
 CROSSINGS := ff_3v0_105 ff_3v6_m40 ss_3v0_m40_bcs ff_3v6_105_wcs
 CROSSING_BENCHES := static idle a1_loop a1_slew a2_idle a2_step bias_startup trim_dac column_switch
@@ -49,6 +52,19 @@ crossings: $(READY) layout
 	  signoff sim $(CONFIG) static stability --corner tt --samples 0 --at trim_code=$$code \
 	    --out build/crossings/code$$code 2>&1 | tee build/crossings/code$$code.txt; \
 	done
+
+# the model testbench at every corner into build/model/, then the datasheet's model tables in
+# doc/tables/; make -j5 model-tables runs the corners side by side
+model-tables: $(MODEL_RUNS)
+	python benches/model_tables.py build/model
+
+$(MODEL_RUNS): model-%: $(READY) layout
+	signoff sim $(CONFIG) model --corner $* --samples 0 --out build/model/$*
+
+# the datasheet's plots in doc/plots/, from a signoff run and the model runs, e.g.
+# make plots SIGNOFF_RUN=/tmp/ci/build/signoff/ilmrefbuffer
+plots: $(READY)
+	python doc/make_plots.py $(SIGNOFF_RUN) build/model
 
 cases: $(READY)
 	python tests/cases/make_trim_cases.py

@@ -27,9 +27,11 @@ a row says schematic or names a later run.
      - serious
      - A1 has a slew boost that adds tail current only beyond about 80 mV of input, so it is
        off at balance. The settle testbench runs in CI at every corner, ss_3v6_m40 included.
-       The model that takes min(SR_A1, I_A2/C_L) is not built yet.
-     - settle at all five corners on the extracted core (settle_time met, 7.88 us at
-       ss_3v6_m40 on the falling 16-column step)
+       The Python model moves the line at min(SR_A1, I_A2/C_L) while A2 conducts, with A1's
+       slew rate (3.55 V/us at tt) from its block testbench.
+     - settle at all five corners on the extracted core (settle_time met, 7.92 us at
+       ss_3v6_m40 on the falling 16-column step, CI run of 851d99c); model: model_agreement
+       (5.38 % at worst at tt, and within 13.3 % at every corner, model testbench on a035101)
    * - DR-2
      - Breaking A2's loop at its sense input leaves a second, positive loop closed through Rz
        and A1OUT, and reads a good margin on a ringing buffer.
@@ -211,7 +213,10 @@ a row says schematic or names a later run.
      - A2 is proportional past its dead zone through degenerated sensors: 14 to 35 uA at 40 mV
        and 40 to 94 uA at 60 mV at tt, dead zone 25 to 30 mV and hand-off at 31 to 43 mV
        (schematic, a2_idle).
-     - a2_idle: dead_zone_mv, handoff_mv; settle at every corner
+     - a2_idle: dead_zone_mv, handoff_mv; settle at every corner; model: the model integrates
+       C_L dV/dt = -(I_A2(dV) + dV/Rz) with I_A2 from A2's DC transfer on its block testbench
+       (hand-off at 37.5 and 42.4 mV at tt), and model_agreement holds at 5.38 % (model
+       testbench at tt on a035101)
    * - RP-2
      - The trim testbench would take at least 740 s a sample, and the plan's CI table 32
        minutes.

@@ -54,7 +54,7 @@ against the limit at the worst corner.
 | booster_idle_current, every corner | 0.5 uA | 0.254 uA at ff_3v6_105 | 49 % | extracted | met |
 | booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.275 uA at ff_3v6_105, seed 1 | 45 % | extracted | met |
 | booster_opposite_charge (project row) | 1 pC | 0.28 pC at ss_3v0_105 | 72 % | extracted | met |
-| model_agreement | 15 % | the model is not built yet | | | open |
+| model_agreement, 16 columns at tt, each of four events | 15 % | 5.38 % (falling line change) | 64 % | model against extracted | met |
 | core_area (drawn core's own row) | 106000 um2 | 92736 um2 | 12.5 % | layout | met |
 | core_quiescent (drawn core's own row) | 60 uA | 43.3 uA at ff_3v6_105 | 28 % | extracted | met |
 
@@ -70,8 +70,7 @@ tests/faults/a2_pmos_above_caps.patch (A2's PMOS rows drawn above its capacitors
 LVS and DRC pass) by settle_time. The run ended `SIGNOFF OPEN`, with every failing item in
 signoff/pending, and took 18 minutes and 123 CPU minutes on 8 cores, its longest run 292 s
 (doc/ci_time.md). Only `SIGNOFF PASS` is signed off, and this design is not:
-booster_phase_margin misses at 10 uA, and the Python model, the tester sequence and the
-datasheet are the next issue. doc/failures.md has the details, and doc/crossings.md the
+booster_phase_margin misses at 10 uA. doc/failures.md has the details, and doc/crossings.md the
 corners that CI does not run.
 
 ## Blocks
@@ -113,7 +112,7 @@ make test          # the Python tests, signoff run on signoff/buffer_core.toml a
 ```
 
 `make BENCH CORNER=NAME` runs any testbench at one corner without mismatch (settle, stability,
-static, idle, startup, trim, and the block testbenches a1_loop, a1_dc, a1_slew, a2_step,
+static, idle, startup, trim, model, and the block testbenches a1_loop, a1_dc, a1_slew, a2_step,
 a2_idle, a2_loop, bias_gen, bias_startup, trim_dac, column_switch). `make layout` writes the
 core's GDS from layout/buffer_core.py, and `make crossings` runs the block testbenches at the
 corners that CI does not run and the static and stability testbenches at trim codes 0 and 31.
@@ -127,7 +126,22 @@ reading is refused with a message. The trim testbench runs the same routine on e
 sample inside one ngspice process, with every reading on one DC walk of the code, the tap and
 the supply.
 
+## Model and test
+
+The Python model (ilmrefbuffer/model.py) gives the settling against column count, the offset
+before and after trim, its drift with the 27 C code held, the gain error and the output noise.
+The model testbench (`make model`) takes its parameters from block testbenches on the same
+netlists at the chosen corner, and runs the four 16-column settle events on the transistors
+for model_agreement. `make -j5 model-tables` runs it at the five corners and writes the
+datasheet's tables under doc/tables/, and `make plots SIGNOFF_RUN=...` draws the datasheet's
+plots from a signoff run. The production test sequence around the trim routine is
+`python -m ilmrefbuffer.tester RECORD...`.
+
 ## Documents
+
+- doc/datasheet.md, the datasheet, with each figure's kind and run
+- doc/model.md, the model's equations, its block testbenches and its agreement
+- doc/tester.md, the production test sequence and its bins
 
 - doc/design_review.rst, the findings of the design review and the runs that cover them
 - doc/failures.md, the design failures met so far, with cause and fix

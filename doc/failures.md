@@ -316,6 +316,15 @@ three recorded attempts stay in signoff/pending with their best figure.
   1.5 or 2.9 degrees at tt, and XRMN at 1.3 um gained about 1 degree. Not mended: it needs
   less sensor gain near the dead zone or a lower crossover for the sink half, each of which
   slows the falling steps that set settle_time. booster_phase_margin stays open.
+- **Third attempt at the sink loop: its Miller capacitors doubled** (XCMNC and XCMND added,
+  21.6 pF in all). The schematic core with estimated wire loads goes from 48.5 to 61.4 degrees
+  at ss_3v6_m40, XRMN at 2.6 um alone gives 55.3 and both together 57.3 (signoff sim stability
+  --schematic at ss_3v6_m40). Drawn and extracted, the doubled capacitors give 46.6 degrees
+  against 27.8, still short, and the core grows to 101956 um2 and its quiescent current to
+  60.5 uA at ff_3v6_105 against the core's 60 uA row (signoff sim stability at ss_3v6_m40 and
+  signoff run on the core's configuration, extracted). Not kept. The 20 degrees between the
+  schematic and the drawn core point at the wiring of A2's sink gate, which the rework of
+  A2's gate drive has to take in. booster_phase_margin stays open after three attempts.
 - **The layout fault stopped a settle run instead of failing a row.** With A2's PMOS rows at
   the far end of the core, the patched copy's settle run at ss_3v6_m40 ended with "timestep
   too small" once the clamps had changed (CI run of de9b2ae), and signoff does not count a
@@ -338,3 +347,20 @@ three recorded attempts stay in signoff/pending with their best figure.
 - **A2's margin at tt was given as 51.2 degrees** in the README and the open list. The
   stability testbench as it stood on 5b4f815 gives 51.105 degrees (signoff sim tt, extracted
   core), as the new one does, so the figure is corrected to 51.1 rather than changed.
+
+## Model
+
+- **A model that stops A2 at its dead zone is a third short.** With A2 stopped as soon as
+  A1OUT - OUT falls inside the dead zone, the line closes from the hand-off with the Rz C_L
+  tail alone, and the four 16-column events at tt come out at 3.62 to 4.05 us against 5.45 to
+  6.27 us on the transistors (34 to 38 % short). The transistors show A2 still pushing 10 to
+  60 uA past the tap while its output gate discharges through its mirror diode, until its
+  idle clamp returns 1.75 us (sourcing) or 2.2 us (sinking) later. Fix: the model carries
+  A2's current as a state that falls as dI/dt = -I^2/q below its DC transfer, with q and the
+  clamp delay read from A2's block testbench, which brings every event within 5.4 % at tt
+  (model testbench on a035101).
+- **The gate charge differs between the block testbench and the event.** A2's block
+  testbench holds OUT at the tap after the release and gives q = 36 pC sourcing, while the
+  16-column rising step, whose line swings 20 to 30 mV past the tap, shows about 21 pC (the
+  slope of 1/I from 2 to 3 us after the step, model testbench at tt). The
+  model keeps the block's figure, so it is not fitted to the event it is judged on.
