@@ -28,8 +28,8 @@ VIN ──►(+) A1 ──────────┬─────────
 ## Results
 
 Figures are from one whole `.ci/run` (both configurations) in a clean clone with an empty HOME
-at commit 851d99c (the runs of de9b2ae, 63adbfb and 762c2f5, with the same circuits, gave the
-same figures), over the five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and
+at commit db0013b (the runs of de9b2ae, 63adbfb, 762c2f5, 851d99c and 1b577c9, with the same
+circuits, gave the same figures), over the five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and
 -40 C, 3.0 V and 105 C; ff at 3.6 V and 105 C) and 30 fixed mismatch seeds where a row asks for
 them. The core (A1, A2 and Rz) is drawn, so every testbench runs its extracted netlist
 (capacitance only) with the schematic bias, trim DAC and switches. The margin is taken
@@ -63,14 +63,16 @@ needed ngspice's transient fallback for a figure. The stability testbench solves
 case of each group from scratch and starts the others from its nodesets, and prints each case
 that still needed gmin stepping (eight at ss_3v6_m40 in that run). The stability and trim
 testbenches throw away an attempt that fell back and solve it again with another gmin step
-ratio, and print each such case (three trim seeds at -40 C in that run). Both planted faults
-are drawn again from the patched files, and signoff's fault check passed: A2's reversed
-built-in offset is caught by booster_idle_current, and the layout slip of
-tests/faults/a2_pmos_above_caps.patch (A2's PMOS rows drawn above its capacitors and Rz, which
-LVS and DRC pass) by settle_time. The run ended `SIGNOFF OPEN`, with every failing item in
-signoff/pending, and took 18 minutes and 123 CPU minutes on 8 cores, its longest run 292 s
-(doc/ci_time.md). Only `SIGNOFF PASS` is signed off, and this design is not:
-booster_phase_margin misses at 10 uA. doc/failures.md has the details, and doc/crossings.md the
+ratio, and print each such case (three trim seeds at -40 C in that run). The three planted
+faults are drawn again from the patched files, and signoff's fault check passed: A2's reversed
+built-in offset is caught by booster_idle_current, A1's VCN reference diode drawn at the bias
+diode's size (its folding mirror then runs in triode, and the model's gain error moves from
+6.7 to 103 ppm) by static_error, and the layout slip of tests/faults/a2_pmos_above_caps.patch
+(A2's PMOS rows drawn above its capacitors and Rz, which LVS and DRC pass) by settle_time. The
+run ended `SIGNOFF OPEN`, with every failing item in signoff/pending, and took 22 minutes and
+118 CPU minutes on 8 cores, its longest run 322 s (doc/ci_time.md). Only `SIGNOFF PASS` is signed off, and this design is not:
+booster_phase_margin misses at 10 uA after three recorded attempts. doc/datasheet.md gives
+every figure with minimum, typical and maximum over the corners. doc/failures.md has the details, and doc/crossings.md the
 corners that CI does not run.
 
 ## Blocks

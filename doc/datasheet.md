@@ -48,7 +48,8 @@ VIN ──►(+) A1 ──────────┬─────────
 Each figure says where it comes from: **extracted** (the core's extracted netlist, capacitance
 only, with the schematic bias, trim DAC and switches), or **model** (the Python model with
 parameters from its block testbenches at the same corner). Extracted figures are from the CI
-run of 1b577c9, a whole `signoff run` in a clean clone, over the five corners below. Model
+run of db0013b, a whole `signoff run` in a clean clone, over the five corners below (the run
+of 1b577c9 gave the same figures). Model
 figures are from the model testbench at each corner (`make -j5 model-tables` on a035101, whose
 circuits are the same). Minimum and maximum are over the five corners, and typical is tt.
 Figures with 30 seeds are over the fixed mismatch seeds 1 to 30 at tt.
@@ -161,7 +162,8 @@ The record format and the reason for each limit are in the production test seque
 
 ## Plots
 
-The plots are drawn by doc/make_plots.py from the CI run of 1b577c9 and the model runs above.
+The plots are drawn by doc/make_plots.py from the CI run of 1b577c9, whose figures the run of
+db0013b repeats, and from the model runs above.
 
 ![16-column step](plots/settle_16col.png)
 

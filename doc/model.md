@@ -48,7 +48,8 @@ one, so the first thing that happens is charge sharing through the switches.
 At tt the parameters are 3.55 V/us of A1 slewing each way, 1.11 MHz unity-gain frequency at
 16 columns, a dead zone of 26.9 mV sourcing and 26.2 mV sinking, a hand-off at 37.5 and
 42.4 mV, gate charges of 36 and 25 pC, clamp delays of 1.75 and 2.2 us, Rz of 2.45 kohm and
-0.85 kohm of switch resistance (model testbench, `signoff sim` at tt on a035101).
+0.85 kohm of switch resistance (model testbench, `signoff sim` at tt on a035101, and the CI
+run of db0013b, which gives the same figures).
 
 | 16-column event at tt | model | transistors | error |
 |---|---|---|---|
