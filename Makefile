@@ -70,5 +70,9 @@ cases: $(READY)
 	python tests/cases/make_trim_cases.py
 
 # the drawn core, build/layout/buffer_core.gds, from the circuit files as they stand
+# The kit's PCell library writes each preprocessed PCell module to the temporary folder under
+# a fixed name and deletes it after loading, so two layout runs at once (the planted faults are
+# built side by side) can delete each other's file. Each copy of the project gets its own folder.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/buffer_core.py
+	mkdir -p build/layout/tmp
+	TMPDIR=$(CURDIR)/build/layout/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/buffer_core.py

@@ -340,6 +340,14 @@ three recorded attempts stay in signoff/pending with their best figure.
   old testbench within 3e-5 degrees (signoff sim of both versions, extracted core). Eight A1
   cases at level 3 of ss_3v6_m40 still need gmin stepping, which starts from the nodesets,
   and none the transient fallback (CI run of 851d99c and signoff sim).
+- **Two planted faults were lost to a race in the kit's PCell loader** (clean-clone CI of
+  64262ea, exit 2). The kit's library writes each preprocessed PCell module to the temporary
+  folder under a fixed name (via_stack_code_pre.py) and deletes it once loaded, and signoff
+  builds the three faults' layouts side by side, so one KLayout run deleted the file that
+  another was about to load. The fault builds failed, which signoff rightly counts as no
+  catch. The run of db0013b had passed by luck with the same files. Fix: `make layout` gives
+  KLayout a temporary folder of its own under build/layout/, which the loader takes through
+  TMPDIR.
 - **The trim walk was not made cheaper.** KLU in place of the sparse solver gave the same
   figures in 48 s against 50 s at tt, and code steps of 1/16 in place of 1/32 took 43 s.
   Both leave the cost in the device evaluations of each DC point, so the walk is unchanged
