@@ -61,7 +61,7 @@ model-tables: $(MODEL_RUNS)
 $(MODEL_RUNS): model-%: $(READY) layout
 	signoff sim $(CONFIG) model --corner $* --samples 0 --out build/model/$*
 
-# the datasheet's plots in doc/plots/, from a signoff run and the model runs, e.g.
+# the datasheet's plots in doc/plots/, from a signoff run, the model runs and doc/tables/, e.g.
 # make plots SIGNOFF_RUN=/tmp/ci/build/signoff/ilmrefbuffer
 plots: $(READY)
 	python doc/make_plots.py $(SIGNOFF_RUN) build/model

@@ -14,10 +14,11 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from ilmrefbuffer import model  # noqa: E402
 from ilmrefbuffer.measure import MeasureError, read_table  # noqa: E402
+from model_tables import CORNERS, run_folder  # noqa: E402
 
-CORNERS = ("tt", "ss_3v0_m40", "ss_3v6_m40", "ss_3v0_105", "ff_3v6_105")
 COLOURS = {"tt": "tab:blue", "ss_3v0_m40": "tab:orange", "ss_3v6_m40": "tab:red",
            "ss_3v0_105": "tab:green", "ff_3v6_105": "tab:purple"}
 WAVE_CORNERS = ("tt", "ss_3v6_m40")
@@ -56,19 +57,13 @@ def save(figure, path):
 
 # RUNS
 def model_run(base, corner):
-    folder = base / corner / "spec" / "model" / corner
+    folder = run_folder(base, corner)
     try:
         return folder, model.read_parameters((folder / "model_parameters.txt").read_text())
     except OSError as error:
         raise PlotError(f"{folder / 'model_parameters.txt'}: {error.strerror}, run make model-tables first") from None
     except model.ModelError as error:
         raise PlotError(f"{folder / 'model_parameters.txt'}: {error}") from None
-
-
-def model_corners(base):
-    if not base.is_dir():
-        raise PlotError(f"{base}: no such folder, run make model-tables first")
-    return ordered([entry.name for entry in base.iterdir() if entry.is_dir()])
 
 
 def spec_corners(run, bench):
@@ -133,17 +128,25 @@ def settle_16col(models, out):
     save(figure, out / "settle_16col.png")
 
 
-def settle_vs_columns(run, models, out):
+def settle_vs_columns(run, tables, out):
+    """The model's curves from its settle table, which make model-tables writes."""
     figure, axes = plt.subplots(figsize=SIZE)
-    columns = np.arange(17)
-    for corner in model_corners(models):
-        _, p = model_run(models, corner)
-        try:
-            worst = [max(model.settle_time(p, int(count), start, final, kind)
-                         for kind, start, final in model.events(p)) for count in columns]
-        except model.ModelError as error:
-            raise PlotError(f"model at {corner}: {error}") from None
-        axes.plot(columns, np.array(worst) * 1e6, color=colour(corner), lw=1.2, label=f"{corner}, model")
+    path = tables / "settle_model.csv"
+    try:
+        lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    except OSError as error:
+        raise PlotError(f"{path}: {error.strerror}, run make model-tables first") from None
+    curves = {}
+    for row in csv.DictReader(lines):
+        count = int(number(row, "columns", path))
+        worst = curves.setdefault(row["corner"], {})
+        worst[count] = max(worst.get(count, 0.0), number(row, "settle_us", path))
+    if not curves:
+        raise PlotError(f"{path}: no rows")
+    for corner in ordered(curves):
+        counts = sorted(curves[corner])
+        axes.plot(counts, [curves[corner][count] for count in counts], color=colour(corner), lw=1.2,
+                  label=f"{corner}, model")
 
     for corner in spec_corners(run, "settle"):
         path = run / "spec" / "settle" / corner / "settle_events.csv"
@@ -245,9 +248,10 @@ def main():
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/ilmrefbuffer")
     models = Path(sys.argv[2] if len(sys.argv) > 2 else "build/model")
     out = Path(sys.argv[3] if len(sys.argv) > 3 else ROOT / "doc" / "plots")
+    tables = ROOT / "doc" / "tables"
     out.mkdir(parents=True, exist_ok=True)
     settle_16col(models, out)
-    settle_vs_columns(run, models, out)
+    settle_vs_columns(run, tables, out)
     phase_margin(run, out)
     trim_offsets(run, out)
 

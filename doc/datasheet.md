@@ -163,7 +163,7 @@ The record format and the reason for each limit are in the production test seque
 ## Plots
 
 The plots are drawn by doc/make_plots.py from the CI run of 1b577c9, whose figures the run of
-db0013b repeats, and from the model runs above.
+db0013b repeats, and from the model runs and tables above.
 
 ![16-column step](plots/settle_16col.png)
 
