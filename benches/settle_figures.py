@@ -1,5 +1,5 @@
 """Settling time of each event in the settle testbench, the charge that A2 conducts against it,
-and the overshoot of the 0-column steps."""
+and the column end's overshoot past the tap."""
 
 import csv
 import os
@@ -10,13 +10,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ilmrefbuffer.measure import (MeasureError, crossings, opposite_charge, overshoot,  # noqa: E402
-                                  read_table, settle_time, value_at)
+                                  read_table, settle_time, slewing_opposite_charge, value_at)
 
 EVENTS = 16
 SPAN = 14e-6
 TARGET_BAND = 10e-3  # a column that ends farther than this from the tap has not followed it
 GROUPS = {"v(s1)": 1, "v(s4)": 4, "v(s11)": 11}
 PROBE = {0: "v(xline.n4)", 1: "v(xline.col15)", 4: "v(xline.col14)", 16: "v(xline.col15)"}
+LOADED = (4, 16)
 
 
 def events(wave, vdd):
@@ -61,23 +62,29 @@ def main():
 
     rows = []
     for t, kind, sign, columns, probe in found:
-        target = value_at(wave["time"], wave["v(tap)"], t + SPAN)
-        settle = settle_time(wave["time"], wave[probe], t, span=SPAN, target=target, target_band=TARGET_BAND)
-        charge = opposite_charge(wave["time"], wave["a2_current"], wave["v(out)"], target, t, t + SPAN, sign)
-        rise = overshoot(wave["time"], wave[probe], t, t + SPAN, target, sign)
-        rows.append((t * 1e6, kind, sign, columns, settle * 1e6, charge * 1e12, rise * 1e3))
+        time = wave["time"]
+        target = value_at(time, wave["v(tap)"], t + SPAN)
+        settle = settle_time(time, wave[probe], t, span=SPAN, target=target, target_band=TARGET_BAND)
+        charge = opposite_charge(time, wave["a2_current"], wave["v(out)"], target, t, t + SPAN, sign)
+        slewing = slewing_opposite_charge(time, wave["a2_current"], wave[probe], target, t, t + SPAN, sign)
+        rise = overshoot(time, wave[probe], t, t + SPAN, target, sign)
+        rows.append({"event_us": t * 1e6, "kind": kind, "direction": sign, "columns": columns,
+                     "settle_us": settle * 1e6, "opposite_charge_pc": charge * 1e12, "overshoot_mv": rise * 1e3,
+                     "overshoot_loaded_mv": rise * 1e3 if columns in LOADED else "",
+                     "slewing_opposite_charge_pc": slewing * 1e12})
 
     with open(folder / "settle_events.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["event_us", "kind", "direction", "columns", "settle_us", "opposite_charge_pc", "overshoot_mv"])
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
         writer.writerows(rows)
+    for name in ("settle_us", "opposite_charge_pc", "overshoot_mv"):
+        for row in rows:
+            print(f"{name} = {abs(row[name]):.6g}")
     for row in rows:
-        print(f"settle_us = {row[4]:.6g}")
+        if row["columns"] in LOADED:
+            print(f"overshoot_loaded_mv = {row['overshoot_loaded_mv']:.6g}")
     for row in rows:
-        print(f"opposite_charge_pc = {abs(row[5]):.6g}")
-    for row in rows:
-        if row[1] == "step" and row[3] == 0:
-            print(f"overshoot_mv = {row[6]:.6g}")
+        print(f"slewing_opposite_charge_pc = {row['slewing_opposite_charge_pc']:.6g}")
 
 
 if __name__ == "__main__":

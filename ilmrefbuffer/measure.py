@@ -171,6 +171,37 @@ def opposite_charge(time, current, line, final, start, stop, sign, band=5e-3):
     return window_charge(time, against, begin, stop)
 
 
+def slewing_opposite_charge(time, current, line, final, start, stop, sign, band=5e-3):
+    """Charge that A2 conducts against the direction of an event before the line arrives.
+
+    The count runs from start to the first entry of line into band around final. A line
+    that is inside the band at start gives 0, and one that never enters it raises, since a
+    count over the whole window would pass for a charge measured to an arrival.
+    """
+    if sign not in (1, -1):
+        raise MeasureError(f"event direction {sign!r} is neither +1 nor -1")
+    time, current = _pair(time, current)
+    _, line = _pair(time, line)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is outside the waveform")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    error = np.abs(np.interp(grid, time, line) - final) - band
+    inside = np.nonzero(error <= 0)[0]
+    if len(inside) == 0:
+        raise MeasureError(f"line never comes within {band * 1e3:.3g} mV of {final:.6g} V "
+                           f"between {start:.6g} and {stop:.6g} s")
+    first = inside[0]
+    if first == 0:
+        return 0.0
+    # interpolate the entry between the last point outside and the first one inside
+    t0, t1 = grid[first - 1], grid[first]
+    entry = t0 + error[first - 1] * (t1 - t0) / (error[first - 1] - error[first])
+    if entry <= start:
+        return 0.0
+    against = np.maximum(0.0, -sign * current)
+    return window_charge(time, against, start, entry)
+
+
 def overshoot(time, signal, start, stop, final, sign):
     """How far signal passes final in the direction of the event over [start, stop], at least 0."""
     if sign not in (1, -1):

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from ilmrefbuffer.measure import (MeasureError, crossings, loop_margin, read_blocks, read_table,
-                                  opposite_charge, overshoot, settle_time, tian_loop_gain, window_mean)
+                                  opposite_charge, overshoot, settle_time, slewing_opposite_charge,
+                                  tian_loop_gain, window_mean)
 
 
 def exponential(tau, step=2.7, start=0.3, event=1e-6, stop=20e-6, points=40001):
@@ -95,6 +96,61 @@ def test_opposite_charge_needs_direction_and_window():
         opposite_charge([0, 1], [0, 0], [0, 0], 0, 0, 1, 0)
     with pytest.raises(MeasureError):
         opposite_charge([0, 1], [0, 0], [0, 0], 0, 0, 2, 1)
+
+
+def slewing(sign, passes):
+    """A line that ramps 0.1 V onto 1 V in 2 us, entering the 5 mV band at 1.9 us.
+
+    A2 sinks 1 uA against the event for the first microsecond, sources 3 uA up to 2 us and
+    sinks 2 uA from 2.5 us. A line that passes goes on 20 mV past 1 V by 3 us.
+    """
+    time = np.linspace(0, 4e-6, 4001)
+    ramp = np.clip(time / 2e-6, 0, 1) * 0.1
+    if passes:
+        ramp = ramp + np.clip((time - 2e-6) / 1e-6, 0, 1) * 0.02
+    line = 1.0 + sign * (ramp - 0.1)
+    current = sign * np.select([time < 1e-6, time < 2e-6, time < 2.5e-6], [-1e-6, 3e-6, 0.0], -2e-6)
+    return time, line, current
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("passes", [False, True])
+def test_slewing_opposite_charge_stops_at_first_entry(sign, passes):
+    time, line, current = slewing(sign, passes)
+    # 1 uA for 1 us; the sinking from 2.5 us comes after the entry, and after the line leaves the band
+    charge = slewing_opposite_charge(time, current, line, 1.0, 0, 4e-6, sign)
+    assert charge == pytest.approx(1e-12, rel=2e-3)
+
+
+def test_slewing_opposite_charge_counts_to_the_entry():
+    time, line, _ = slewing(1, False)
+    current = np.full_like(time, -1e-6)
+    assert slewing_opposite_charge(time, current, line, 1.0, 0, 4e-6, 1) == pytest.approx(1.9e-12, rel=1e-3)
+    assert slewing_opposite_charge(time, -current, line, 1.0, 0, 4e-6, 1) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_slewing_opposite_charge_of_a_line_already_inside_is_zero():
+    time, line, current = slewing(1, False)
+    assert slewing_opposite_charge(time, current, line, 1.0, 3e-6, 4e-6, 1) == 0.0
+
+
+def test_slewing_opposite_charge_of_a_line_that_never_arrives_fails():
+    time = np.linspace(0, 4e-6, 4001)
+    line = np.full_like(time, 0.9)
+    current = np.full_like(time, -1e-6)
+    with pytest.raises(MeasureError, match="never comes within"):
+        slewing_opposite_charge(time, current, line, 1.0, 0, 4e-6, 1)
+    with pytest.raises(MeasureError):
+        slewing_opposite_charge(time, current, line, 1.0, 0, 4e-6, 0)
+    with pytest.raises(MeasureError):
+        slewing_opposite_charge(time, current, line, 1.0, 0, 5e-6, 1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("passes, expected", [(False, 0.0), (True, 0.02)])
+def test_overshoot_of_a_ramp_onto_the_tap(sign, passes, expected):
+    time, line, _ = slewing(sign, passes)
+    assert overshoot(time, line, 0, 4e-6, 1.0, sign) == pytest.approx(expected, abs=1e-9)
 
 
 @pytest.mark.parametrize("sign, expected", [(1, 0.02), (-1, 0.05)])
