@@ -4,7 +4,7 @@ VENV := build/venv
 READY := $(VENV)/.ready
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-SYSTEM_BENCHES := settle stability static idle startup trim model
+SYSTEM_BENCHES := settle steady_load stability static idle startup trim model
 MODEL_CORNERS := tt ss_3v0_m40 ss_3v6_m40 ss_3v0_105 ff_3v6_105
 MODEL_RUNS := $(MODEL_CORNERS:%=model-%)
 SIGNOFF_RUN ?= build/signoff/ilmrefbuffer

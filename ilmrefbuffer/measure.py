@@ -110,6 +110,16 @@ def window_mean(time, signal, start, stop):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
+def ripple(time, signal, start, stop):
+    """Peak-to-peak of signal over [start, stop], with the ends interpolated."""
+    time, signal = _pair(time, signal)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is outside the waveform")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.max(values) - np.min(values))
+
+
 def window_charge(time, current, start, stop):
     """Integral of current over [start, stop]."""
     return window_mean(time, current, start, stop) * (stop - start)

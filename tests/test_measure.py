@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ilmrefbuffer.measure import (MeasureError, crossings, loop_margin, read_blocks, read_table,
+from ilmrefbuffer.measure import (MeasureError, crossings, loop_margin, read_blocks, read_table, ripple,
                                   opposite_charge, overshoot, settle_time, slewing_opposite_charge,
                                   tian_loop_gain, window_mean)
 
@@ -62,6 +62,22 @@ def test_window_mean_of_ramp():
     assert window_mean(time, time * 2, 1.0, 3.0) == pytest.approx(4.0)
     with pytest.raises(MeasureError):
         window_mean(time, time, 3.0, 5.0)
+
+
+def test_ripple_of_a_sine_on_a_level():
+    time = np.linspace(0, 10e-6, 10001)
+    value = 1.5 + 0.4e-3 * np.sin(2 * np.pi * 1e6 * time)
+    assert ripple(time, value, 2e-6, 4e-6) == pytest.approx(0.8e-3, rel=1e-4)
+    assert ripple(time, np.full_like(time, 1.5), 2e-6, 4e-6) == 0.0
+
+
+def test_ripple_interpolates_the_window_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 3.0, 3.0])
+    # the window holds only the sample at 2, so the ends at 1.5 and 2.5 set the figure
+    assert ripple(time, value, 1.5, 2.5) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        ripple(time, value, 2.5, 3.5)
 
 
 def arrival(sign):
