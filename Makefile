@@ -64,7 +64,7 @@ crossings: $(READY) layout
 	done
 
 # A2's 10 uA stability cases over mismatch seeds, into doc/tables/booster_seeds.csv and
-# doc/booster_seeds.md; not part of CI, and about an hour a corner on two cores
+# doc/booster_seeds.md; not part of CI, and about half an hour a corner on two cores
 # signoff sim exits non-zero when a seed misses the phase margin row, so its status is not
 # checked here. The table step fails instead if any seed left no complete case list.
 booster-seeds: $(READY) layout

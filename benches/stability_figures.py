@@ -162,11 +162,11 @@ def seed_table(builds, count, corners, table):
     lines = [
         "# A2's loop over mismatch seeds",
         "",
-        "The stability testbench was run with only A2's 10 uA cases (`STABILITY_CASES=a2_10u`), "
-        "sourcing and sinking at the three tap levels and 0 to 16 columns, once for each mismatch "
-        f"seed. These are the runs of `make booster-seeds` in {builds} at commit {commit}, on the "
-        "extracted core with the schematic bias, trim DAC and switches. The whole table is "
-        "doc/tables/booster_seeds.csv.",
+        "We ran the stability testbench with only A2's 10 uA cases (`STABILITY_CASES=a2_10u`), "
+        "sourcing and sinking at the three tap levels and 0 to 16 columns, once for each of "
+        f"{count} mismatch seeds at {' and '.join(corners)}. The runs are in {builds}, made at "
+        f"commit {commit} on the extracted core with the schematic bias, trim DAC and switches. "
+        "Every case is listed in doc/tables/booster_seeds.csv.",
         "",
         "| corner | seeds | worst pm_deg | worst case |",
         "|---|---|---|---|",
