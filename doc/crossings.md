@@ -47,6 +47,28 @@ code 31 solved with a second gmin step ratio after ngspice fell back to a transi
 | 0 | 70.1 to 79.2 | 50.5 to 142.5 | 0.519 |
 | 31 | 68.9 to 79.2 | 49.8 to 142.2 | 0.502 |
 
+## Stability at ff_3v6_m40
+
+The stability testbench ran once at ff_3v6_m40 through benches/crossings.toml (`signoff sim
+benches/crossings.toml stability --corner ff_3v6_m40`, as `make crossings` runs it), at commit
+040ace0 on the extracted core. It prints no figure. A1's loop at VDD-0.3 V has a negative loop
+gain at DC (-4.8e6 at 1 mHz, at 0 and at 16 columns), which the testbench refuses as positive
+feedback. An operating point solved from scratch at that tap lies within 0.2 mV of the sweep's
+seed and gives the same loop gain, so the seeding is not the cause.
+
+The other 142 cases completed. Their margins below were taken from that run's waveforms with
+the testbench's own loop gain and margin functions.
+
+| loop | level | direction | worst pm_deg | case |
+|---|---|---|---|---|
+| A1 | 0.3 V, VDD-0.9 V | | 64.8 | VDD-0.9 V, 0 columns |
+| A2 | 0.3 V | source | 26.3 | 10 uA, 16 columns |
+| A2 | 0.3 V | sink | 68.7 | 100 uA, 4 columns |
+| A2 | VDD/2 | source | 8.4 | 10 uA, 16 columns |
+| A2 | VDD/2 | sink | 6.0 | 10 uA, 16 columns |
+| A2 | VDD-0.3 V | source | 55.0 | 10 uA, 16 columns |
+| A2 | VDD-0.3 V | sink | 14.9 | 10 uA, 16 columns |
+
 ## What they show
 
 - The static testbench's operating point fails at ss_3v0_m40_bcs as it does at ss_3v0_m40.
@@ -59,4 +81,7 @@ code 31 solved with a second gmin step ratio after ngspice fell back to a transi
 - A2's loop gives 49.8 degrees at code 31 (tt, sinking 10 uA at 16 columns), just under the
   50 degree row. It is listed under booster_phase_margin in signoff/pending with the corners
   that miss the row.
+- A1's loop at VDD-0.3 V has positive feedback at DC at ff_3v6_m40, so the stability
+  testbench stops there. A2's loop at 10 uA keeps 6.0 degrees at VDD/2 and 14.9 degrees at
+  VDD-0.3 V, sinking into 16 columns.
 - Every other block works at every crossing.
