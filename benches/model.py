@@ -28,6 +28,9 @@ EVENTS = (("step", 1, 2e-6), ("step", -1, 18e-6), ("line", 1, 50e-6), ("line", -
 TARGET_BAND = 10e-3
 COLUMN_COUNTS = (0, 1, 2, 4, 8, 16)
 
+# the trim testbench's order
+GMIN_FACTORS = (10, 3, 30, 2, 5, 20)
+
 
 class Bench:
     def __init__(self, folder, header, netlist, vdd, temperature):
@@ -165,9 +168,7 @@ class Bench:
         with self.session("trim", "model_trim.sp") as session:
             self.run(session, "set wr_singlescale", "set wr_vecnames")
             for name, temperature in model.TEMPERATURES.items():
-                lines = self.run(session, f"option temp={temperature:g}", f"dc vtap 0.2 {self.vdd - 0.2:.6g} 0.05",
-                                 "let error16 = v(out16) - v(vin)", "let step = v(out16) - v(out15)",
-                                 f"wrdata trim_{name}.txt error16 step", "destroy all")
+                lines = self.sweep_trim(session, name, temperature)
                 ran_at = session.temperatures(lines)
                 if not ran_at or any(abs(t - temperature) > 1e-6 for t in ran_at):
                     raise SimulationError(f"trim block ran at {ran_at} C, not at {temperature:g} C")
@@ -176,6 +177,23 @@ class Bench:
                 values[f"systematic_{name}"] = float(np.mean(table["error16"]))
                 values[f"spread_{name}"] = float(np.ptp(table["error16"]) / 2)
         return values
+
+    def sweep_trim(self, session, name, temperature):
+        """The tap sweep at one temperature. An attempt whose first point fell back to a
+        transient is thrown away and solved again with the next gmin step ratio, as in the
+        trim testbench."""
+        for factor in GMIN_FACTORS:
+            lines = session.run(f"option temp={temperature:g}", f"option gminfactor={factor}",
+                                f"dc vtap 0.2 {self.vdd - 0.2:.6g} 0.05",
+                                "let error16 = v(out16) - v(vin)", "let step = v(out16) - v(out15)",
+                                f"wrdata trim_{name}.txt error16 step", "destroy all", failures=FAILURES)
+            if not fell_back(lines):
+                if factor != GMIN_FACTORS[0]:
+                    print(f"model: trim sweep at {temperature:g} C solved with gmin ratio {factor} "
+                          "after a transient fallback")
+                return lines
+        raise SimulationError(f"trim sweep at {temperature:g} C: every gmin ratio {GMIN_FACTORS} "
+                              "needed the transient fallback")
 
     def noise(self):
         output = self.batch("noise", "model_noise.sp")
