@@ -26,7 +26,9 @@ CL out 0 40p
 
 .control
 set num_threads=1
-tran 20n 12u
+* Steps of 5 ns at most, since the bias currents' 1 us rise stopped ngspice with "timestep
+* too small" at ss_3v0_m40 once A2's mirror ratios changed.
+tran 20n 12u 0 5n
 meas tran ivdd avg i(vdd) from=11u to=12u
 meas tran vout avg v(out) from=11u to=12u
 let core_ua = abs(ivdd)*1e6
