@@ -45,8 +45,10 @@ XLINE out 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 s1 vdd 0 column_line
 
 .control
 set num_threads=1
-* 200 ns steps at most between the events, since every reading is a 1 us mean
-tran 10n 40u 0 200n uic
+* Steps of 100 ns at most between the events, since every reading is a 1 us mean. With
+* 200 ns, seed 23 at ss_3v0_m40 stopped with "timestep too small" during the supply ramp
+* once A2's mirror ratios changed.
+tran 10n 40u 0 100n uic
 meas tran ivdd0 avg i(vdd) from=19u to=20u
 meas tran ivddb0 avg i(vddb) from=19u to=20u
 meas tran ivssb0 avg i(vssb) from=19u to=20u
