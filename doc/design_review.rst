@@ -6,8 +6,8 @@ only, then the first transistor-level buffer was reviewed from its runs, and the
 once more by reading. Each finding below is kept with its failing case, its severity, what
 was done about it and the run that covers it. Findings DR-1 to DR-9 come from the first
 review, R2-1 and R2-2 from the second, RV-1 to RV-7 from the review of the first buffer,
-RP-1 to RP-5 from the review of the revised plan and RW-6 from the review of the drawn and
-extracted buffer. RW-1 to RW-5 of that review are not answered yet. Figures for DR-1 to R2-2 are from schematic
+RP-1 to RP-5 from the review of the revised plan and RW-1 to RW-6 from the review of the drawn and
+extracted buffer. Figures for DR-1 to R2-2 are from schematic
 runs. Figures for RV-1 to RP-5 are from runs of the extracted core with the schematic bias,
 trim DAC and switches (`signoff sim` on the commit that switched in the extracted core), unless
 a row says schematic or names a later run.
@@ -246,6 +246,68 @@ a row says schematic or names a later run.
        charge at that port against the event once the line is inside its settling band. No
        testbench probes a device inside buffer_core.
      - settle on the extracted core
+   * - RW-1
+     - Falling 16-column step at ss_3v6_m40 (7.92 us): after the slew A2 goes on sinking 10
+       to 20 uA past the tap until its clamp returns at 5.3 us, and every event at 4 and 16
+       columns ends 17 to 51 mV past the tap at every corner. A2 turns on 0.6 to 0.8 us after
+       the event at the cold corners.
+     - serious
+     - Not mended. Each output gate holds 6 to 7 pC on its Miller capacitor at the end of an
+       action, which reaches the line either slowly through the mirror diode (the lingering
+       current) or at once when the clamp returns (a kick of 13 mV at 16 columns and 40 to
+       100 mV at 1 to 4 columns). Three recorded attempts (a tracking pull on each gate, a
+       zero-resistor switch that keeps the charge off the line, limited clamp copies) each
+       traded the overshoot against settle_time, the loop margin or a solvable operating
+       point (doc/failures.md). The settle testbench prints overshoot_mv for every event and
+       overshoot_loaded_mv for the events at 4 and 16 columns, which the project row
+       overshoot_loaded holds at 5 mV. The row is open.
+     - settle at every corner (overshoot_loaded 41.2 mV at ff_3v6_105 and 34.3 mV at tt, open; settle_time 7.75 us at ss_3v0_m40, met, CI run of
+       8fbe7d7)
+   * - RW-2
+     - booster_phase_margin 27.8 degrees at ss_3v6_m40 sinking 10 uA at 16 columns, and no
+       figure for A2's loop at 0.3 V or VDD/2.
+     - serious
+     - The stability testbench runs A2 at 0.3 V, VDD/2 and VDD-0.3 V, both directions, at
+       10 uA, 100 uA and 1.5 mA (A2 carries 1.5 mA at every level), 0 to 16 columns, 159
+       cases a corner from seven scratch solves. The three levels showed 14.4 degrees at VDD/2,
+       where both ranges of a half add. The folded paths now put their gain in the first
+       mirror (x4, then x3 through a 1 um mirror), so their middle node carries four times the
+       excess, and the single-fold mirrors that add to them near VDD/2 are x10 and x9 instead
+       of x15.6 and x12. The worst case went from 27.8 to 55.6 degrees at VDD-0.3 V and from
+       17.7 to 48.1 at VDD/2 (ss_3v6_m40). A step further met the row there but left
+       settle_time at 7.996 us, so it was not kept. The row is open.
+     - stability at every corner (booster_pm_deg 48.1 degrees at ss_3v6_m40, 59.8 to 66.7 at the other corners, CI run of 8fbe7d7); the steps in
+       doc/failures.md (signoff sim stability at ss_3v6_m40)
+   * - RW-3
+     - A2's port carries 4 to 76 pC against every full-scale step while the line slews, which
+       booster_opposite_charge does not count.
+     - moderate
+     - The settle testbench prints slewing_opposite_charge_pc for every event, from the event
+       to the column's first entry into its band, and the README reports it. It is the current
+       of the idle half's Miller capacitor, whose plate the clamp holds at the rail. It was not
+       reduced, since the capacitor is the dominant pole of A2's loop at 0 columns and RW-2
+       left no margin to give.
+     - settle at every corner (slewing_opposite_charge_pc up to 77.8 pC at ss_3v6_m40 and 58 to 64 pC on the 0-column steps at tt, CI run of 8fbe7d7)
+   * - RW-4
+     - A2's 10 uA loop is judged without mismatch and not at ff with 3.6 V and -40 C.
+     - moderate
+     - `make booster-seeds` runs A2's 10 uA cases at every level and column count over 30
+       seeds at tt and ss_3v6_m40 and lists the failing seeds in doc/booster_seeds.md. The
+       crossings run the stability testbench at ff_3v6_m40. There A1's loop at VDD-0.3 V has
+       a negative DC loop gain, so that crossing has no phase_margin figure, and A2 reads 6.0
+       degrees at VDD/2 (on the circuit before the mirror change). Both are on the open list.
+     - booster-seeds (SEEDS_FIG); crossings (doc/crossings.md)
+   * - RW-5
+     - A steady load of more than about V_dz/Rz at OUT holds A2 in its region of least
+       margin.
+     - moderate
+     - The steady_load testbench steps the tap with 20 uA sourced into OUT and with 20 uA sunk,
+       at 16 and 0 columns, and prints ripple_mv (column end, peak to peak from 10 to 12 us
+       after each step), which the project row steady_load_ripple holds at 1 mV at tt and
+       ss_3v6_m40. At 20 uA sourced the sink half switches on and off with a period of about
+       11 us. The ripple holds at 10 uA and at 60 uA and above at tt, and the datasheet gives
+       that band. The row is open.
+     - steady_load at tt and ss_3v6_m40 (ripple_mv 9.44 mV at tt and 5.25 mV at ss_3v6_m40, open, CI run of 8fbe7d7)
    * - RW-6
      - The .ci/run of 5b4f815 took 58 minutes and 326 CPU minutes on another 8-core machine
        and ended SIGNOFF FAIL, since the stability testbench passed signoff's 30-minute limit

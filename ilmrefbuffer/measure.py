@@ -100,23 +100,24 @@ def value_at(time, signal, at):
     return float(np.interp(at, time, signal))
 
 
-def window_mean(time, signal, start, stop):
-    """Time average of signal over [start, stop]."""
+def _window(time, signal, start, stop):
+    """The samples of signal within [start, stop], with both ends interpolated."""
     time, signal = _pair(time, signal)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:.6g} to {stop:.6g} s is outside the waveform")
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    values = np.interp(grid, time, signal)
+    return grid, np.interp(grid, time, signal)
+
+
+def window_mean(time, signal, start, stop):
+    """Time average of signal over [start, stop]."""
+    grid, values = _window(time, signal, start, stop)
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
 def ripple(time, signal, start, stop):
     """Peak-to-peak of signal over [start, stop], with the ends interpolated."""
-    time, signal = _pair(time, signal)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is outside the waveform")
-    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
-    values = np.interp(grid, time, signal)
+    _, values = _window(time, signal, start, stop)
     return float(np.max(values) - np.min(values))
 
 

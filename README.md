@@ -28,59 +28,60 @@ VIN ──►(+) A1 ──────────┬─────────
 ## Results
 
 Figures are from one whole `.ci/run` (both configurations) in a clean clone with an empty HOME
-at commit db0013b (the runs of de9b2ae, 63adbfb, 762c2f5, 851d99c and 1b577c9, with the same
-circuits, gave the same figures), over the five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V and
--40 C, 3.0 V and 105 C; ff at 3.6 V and 105 C) and 30 fixed mismatch seeds where a row asks for
-them. The core (A1, A2 and Rz) is drawn, so every testbench runs its extracted netlist
+at commit 8fbe7d7, over the five corners of the specification (tt; ss at 3.0 V and -40 C, 3.6 V
+and -40 C, 3.0 V and 105 C; ff at 3.6 V and 105 C) and 30 fixed mismatch seeds where a row asks
+for them. The core (A1, A2 and Rz) is drawn, so every testbench runs its extracted netlist
 (capacitance only) with the schematic bias, trim DAC and switches. The margin is taken
 against the limit at the worst corner.
 
 | row | limit | figure, worst corner | margin | from | status |
 |---|---|---|---|---|---|
-| function_typical, 16 events from 0 to 16 columns at tt | 8 us | 6.27 us | 22 % | extracted | met |
-| settle_time, the same at every corner | 8 us | 7.92 us at ss_3v6_m40 (falling 16-column step) | 1.0 % | extracted | met |
-| settle_time_stretch | 5 us | 7.92 us at ss_3v6_m40 | | extracted | stretch, missed |
+| function_typical, 16 events from 0 to 16 columns at tt | 8 us | 6.34 us | 21 % | extracted | met |
+| settle_time, the same at every corner | 8 us | 7.75 us at ss_3v0_m40 (rising 16-column step); 7.69 us at ss_3v6_m40 | 3.2 % | extracted | met |
+| settle_time_stretch | 5 us | 7.75 us at ss_3v0_m40 | | extracted | stretch, missed |
+| overshoot_loaded (project row), column end past the tap at 4 and 16 columns | 5 mV | 41.2 mV at ff_3v6_105; 34.3 mV at tt | | extracted | open |
 | phase_margin, A1's loop, 51 cases a corner | 50 deg | 65.2 deg at ff_3v6_105 | 30 % | extracted | met |
-| booster_phase_margin, A2's loop, 36 cases a corner | 50 deg | 27.8 deg at ss_3v6_m40 (sinking 10 uA, 16 columns); 51.1 deg at tt | | extracted | open |
-| bias_startup | 20 us | 11.17 us at ss_3v0_m40 | 44 % | extracted | met |
+| booster_phase_margin, A2's loop at 0.3 V, VDD/2 and VDD-0.3 V, 108 cases a corner | 50 deg | 48.1 deg at ss_3v6_m40 (sinking 10 uA, 16 columns, VDD/2); 59.8 at ff_3v6_105; 61.7 at tt | | extracted | open |
+| bias_startup | 20 us | 11.19 us at ss_3v0_m40 | 44 % | extracted | met |
 | startup_branch_current (project row) | 0.1 uA | 1.6e-06 uA at ff_3v6_105 | 99 % | extracted | met |
 | static_error | 1.5 mV | 0.097 mV at ff_3v6_105 | 94 % | extracted | met |
 | static_hysteresis (project row) | 0.05 mV | 6.5e-05 mV at ss_3v0_m40 | 99 % | extracted | met |
-| trimmed_offset, 30 seeds at tt | 3 mV | 1.36 mV (seed 30) | 55 % | extracted | met |
-| trimmed_offset_stretch | 1.5 mV | 1.36 mV (seed 30) | | extracted | stretch, met |
-| held_offset, 30 seeds | 5 mV | 1.71 mV (seed 30) | 66 % | extracted | met |
-| trim_range, 30 seeds at tt | 0 mV | 12.3 mV of reach (seed 11) | | extracted | met |
+| trimmed_offset, 30 seeds at tt | 3 mV | 1.72 mV (seed 30) | 43 % | extracted | met |
+| trimmed_offset_stretch | 1.5 mV | 1.72 mV (seed 30) | | extracted | stretch, missed |
+| held_offset, 30 seeds | 5 mV | 1.73 mV (seed 30) | 65 % | extracted | met |
+| trim_range, 30 seeds at tt | 0 mV | 12.1 mV of reach (seed 5) | | extracted | met |
 | quiescent_current, tt | 60 uA | 49.1 uA | 18 % | extracted | met |
 | booster_idle_current, every corner | 0.5 uA | 0.254 uA at ff_3v6_105 | 49 % | extracted | met |
-| booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.275 uA at ff_3v6_105, seed 1 | 45 % | extracted | met |
-| booster_opposite_charge (project row) | 1 pC | 0.28 pC at ss_3v0_105 | 72 % | extracted | met |
-| model_agreement, 16 columns at tt, each of four events | 15 % | 5.38 % (falling line change) | 64 % | model against extracted | met |
-| core_area (drawn core's own row) | 106000 um2 | 92736 um2 | 12.5 % | layout | met |
-| core_quiescent (drawn core's own row) | 60 uA | 43.3 uA at ff_3v6_105 | 28 % | extracted | met |
+| booster_idle_current_mismatch, 30 seeds, every corner | 0.5 uA | 0.273 uA at ff_3v6_105, seed 8 | 45 % | extracted | met |
+| booster_opposite_charge (project row), from the settling band on | 1 pC | 0.61 pC at ff_3v6_105 | 39 % | extracted | met |
+| slewing_opposite_charge_pc (reported), from the event to the band | | 77.8 pC at ss_3v6_m40 (0-column steps 58 to 64 pC at tt) | | extracted | reported |
+| steady_load_ripple (project row), 20 uA steady load, tt and ss_3v6_m40 | 1 mV | 9.44 mV at tt; 5.25 mV at ss_3v6_m40 | | extracted | open |
+| model_agreement, 16 columns at tt, each of four events | 15 % | 3.57 % (falling line change) | 76 % | model against extracted | met |
+| core_area (drawn core's own row) | 106000 um2 | 93251 um2 | 12.0 % | layout | met |
+| core_quiescent (drawn core's own row) | 60 uA | 42.8 uA at ff_3v6_105 | 29 % | extracted | met |
 
 The drawn core has zero DRC errors and matches its schematic in LVS. No testbench of that run
-needed ngspice's transient fallback for a figure. The stability testbench solves the first
-case of each group from scratch and starts the others from its nodesets, and prints each case
-that still needed gmin stepping (eight at ss_3v6_m40 in that run). The stability and trim
-testbenches throw away an attempt that fell back and solve it again with another gmin step
-ratio, and print each such case (three trim seeds at -40 C in that run). The three planted
+needed ngspice's transient fallback for a figure; the stability, trim and model testbenches
+throw away an attempt that fell back and solve it again with another gmin step ratio, and print
+each such case. The stability testbench runs A1 at three levels and A2 at 0.3 V, VDD/2 and
+VDD-0.3 V, each group started from a DC sweep of its tap or held current. The three planted
 faults are drawn again from the patched files, and signoff's fault check passed: A2's reversed
 built-in offset is caught by booster_idle_current, A1's VCN reference diode drawn at the bias
-diode's size (its folding mirror then runs in triode, and the model's gain error moves from
-6.7 to 103 ppm) by static_error, and the layout slip of tests/faults/a2_pmos_above_caps.patch
-(A2's PMOS rows drawn above its capacitors and Rz, which LVS and DRC pass) by settle_time. The
-run ended `SIGNOFF OPEN`, with every failing item in signoff/pending, and took 22 minutes and
-118 CPU minutes on 8 cores, its longest run 322 s (doc/ci_time.md). Only `SIGNOFF PASS` is signed off, and this design is not:
-booster_phase_margin misses at 10 uA after three recorded attempts. doc/datasheet.md gives
-every figure with minimum, typical and maximum over the corners. doc/failures.md has the details, and doc/crossings.md the
-corners that CI does not run.
+diode's size by static_error, and the layout slip of tests/faults/a2_pmos_above_caps.patch (A2's
+PMOS rows drawn above its capacitors and Rz, which LVS and DRC pass) by settle_time. The run
+ended `SIGNOFF OPEN`, with every failing item in signoff/pending (doc/ci_time.md gives its
+time). Only `SIGNOFF PASS` is signed off, and this design is not: booster_phase_margin misses
+at VDD/2 at ss_3v6_m40, A2 overshoots the tap at 4 and 16 columns, and a steady load of 15 to
+40 uA makes A2 switch on and off. Note that settle_time holds by 3 % at the cold slow corners.
+doc/datasheet.md gives every figure with minimum, typical and maximum over the corners.
+doc/failures.md has the details, and doc/crossings.md the corners that CI does not run.
 
 ## Blocks
 
 | file | subcircuit | contents |
 |---|---|---|
 | circuits/amp_a1.sp | amp_a1 | rail-to-rail folded-cascode amplifier with a current switch, class-AB output, Miller compensation and slew boost |
-| circuits/booster_a2.sp | booster_a2 | class-B booster with a dead zone of 25 to 37 mV and proportional drive past it, wholly on VDDB and VSSB |
+| circuits/booster_a2.sp | booster_a2 | class-B booster with a dead zone of about 25 to 37 mV and proportional drive past it, wholly on VDDB and VSSB |
 | circuits/buffer_core.sp | buffer_core | A1, A2 and Rz, the drawn core (layout/buffer_core.py) |
 | circuits/bias_gen.sp | bias_gen | weak-inversion beta multiplier with a DC-sensing start-up and current outputs |
 | circuits/trim_dac.sp | trim_dac | 5-bit binary current steering into A1's folding nodes, about 1 mV a step |
@@ -113,11 +114,13 @@ make settle        # the main testbench, full-scale steps and line changes at th
 make test          # the Python tests, signoff run on signoff/buffer_core.toml and signoff/ilmrefbuffer.toml, the open items
 ```
 
-`make BENCH CORNER=NAME` runs any testbench at one corner without mismatch (settle, stability,
-static, idle, startup, trim, model, and the block testbenches a1_loop, a1_dc, a1_slew, a2_step,
+`make BENCH CORNER=NAME` runs any testbench at one corner without mismatch (settle, steady_load,
+stability, static, idle, startup, trim, model, and the block testbenches a1_loop, a1_dc, a1_slew, a2_step,
 a2_idle, a2_loop, bias_gen, bias_startup, trim_dac, column_switch). `make layout` writes the
 core's GDS from layout/buffer_core.py, and `make crossings` runs the block testbenches at the
-corners that CI does not run and the static and stability testbenches at trim codes 0 and 31.
+corners that CI does not run, the stability testbench at ff 3.6 V -40 C, and the static and
+stability testbenches at trim codes 0 and 31. `make booster-seeds` runs A2's 10 uA stability
+cases over 30 mismatch seeds at tt and ss_3v6_m40 into doc/booster_seeds.md.
 
 ## Trim
 
@@ -149,4 +152,5 @@ plots from a signoff run. The production test sequence around the trim routine i
 - doc/failures.md, the design failures met so far, with cause and fix
 - doc/ci_time.md, the CPU time of each testbench and of a whole CI run
 - doc/crossings.md, the corners and trim codes that CI does not run
+- doc/booster_seeds.md, A2's 10 uA loop over 30 mismatch seeds
 - doc/plots/buffer_core_layout.png, the drawn core (drawn by layout/plot_layout.py)

@@ -48,10 +48,10 @@ VIN ──►(+) A1 ──────────┬─────────
 Each figure says where it comes from: **extracted** (the core's extracted netlist, capacitance
 only, with the schematic bias, trim DAC and switches), or **model** (the Python model with
 parameters from its block testbenches at the same corner). Extracted figures are from the CI
-run of db0013b, a whole `signoff run` in a clean clone, over the five corners below (the run
-of 1b577c9 gave the same figures). Model
-figures are from the model testbench at each corner (`make -j5 model-tables` on a035101, whose
-circuits are the same). Minimum and maximum are over the five corners, and typical is tt.
+run of 8fbe7d7, a whole `signoff run` in a clean clone, over the five corners below. Model
+figures at tt are from that run's model testbench. The model's figures at the other corners
+and its tables are from `make -j5 model-tables` on a035101, before A2's mirror ratios changed,
+and were not run again on this circuit. Minimum and maximum are over the five corners, and typical is tt.
 Figures with 30 seeds are over the fixed mismatch seeds 1 to 30 at tt.
 
 | corner | process | VDD | temperature | resistors, capacitors |
@@ -66,19 +66,23 @@ Figures with 30 seeds are over the fixed mismatch seeds 1 to 30 at tt.
 
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
-| settling time to 5 mV at the column end | 0.3 V to VDD-0.3 V and back, and line changes, at 0, 1, 4 and 16 columns, worst event | 5.08 (ff_3v6_105) | 6.27 | 7.92 (ss_3v6_m40) | us | 8 | extracted |
-| the same, 0 columns | steps, worst event | 2.06 (ff_3v6_105) | 2.86 | 4.55 (ss_3v6_m40) | us | 8 | extracted |
-| the same, 16 columns | steps and line changes, worst event | 5.08 | 6.27 | 7.92 | us | 8 | extracted |
-| settling time at 16 columns | worst of the four events | 5.38 | 6.02 | 7.17 | us | | model |
-| model against transistors | 16 columns, each of the four events | 0.2 | 5.4 (worst at tt) | 13.3 (ss_3v0_m40) | % | 15 at tt | model and extracted |
+| settling time to 5 mV at the column end | 0.3 V to VDD-0.3 V and back, and line changes, at 0, 1, 4 and 16 columns, worst event | 5.28 (ff_3v6_105) | 6.34 | 7.75 (ss_3v0_m40) | us | 8 | extracted |
+| the same, 0 columns | steps, worst event | 1.97 (ff_3v6_105) | 2.73 | 4.04 (ss_3v6_m40) | us | 8 | extracted |
+| the same, 16 columns | steps and line changes, worst event | 5.28 | 6.34 | 7.75 | us | 8 | extracted |
+| column end past the tap | every event at 4 and 16 columns, worst | 27.8 (ss_3v0_105) | 34.3 | 41.2 (ff_3v6_105) | mV | 5 | extracted, **missed** |
+| the same, every event | 0 to 16 columns, worst | 42.0 (ss_3v0_m40) | 59.8 | 94.8 (ff_3v6_105) | mV | | extracted |
+| settling time at 16 columns | worst of the four events | 5.38 | 6.20 | 7.17 | us | | model (tt from 8fbe7d7, others from a035101) |
+| model against transistors | 16 columns, each of the four events | 0.97 | 3.57 (worst at tt) | | % | 15 at tt | model and extracted |
 | A1 phase margin | 0 to 16 columns at 0.3 V, VDD-0.9 V and VDD-0.3 V, worst case | 65.2 (ff_3v6_105) | 66.0 | | deg | 50 | extracted |
-| A2 phase margin | 0 to 16 columns, 10 uA to 1.5 mA each way, tap at VDD-0.3 V, worst case | 27.8 (ss_3v6_m40) | 51.1 | | deg | 50 | extracted, **missed** |
+| A2 phase margin | 0 to 16 columns, 10 uA to 1.5 mA each way, tap at 0.3 V, VDD/2 and VDD-0.3 V, worst case | 48.1 (ss_3v6_m40) | 61.7 | | deg | 50 | extracted, **missed** |
 | A1 unity-gain frequency | 16 columns, VDD/2 | | 1.11 | | MHz | | extracted block |
 | A1 slew rate | bare line, 20 % to 80 % | | 3.55 | | V/us | | extracted block |
-| A2 dead zone | A1OUT - OUT for 1 uA, each way | | 26.2, 26.9 | | mV | | extracted block |
-| A2 current at 1 V | each way | | 5.4, 5.9 | | mA | | extracted block |
-| charge that A2 conducts against an event | every settle event | | 0.20 | 0.28 (ss_3v0_105) | pC | 1 | extracted |
-| start-up | supply ramps of 10 us and 10 ms, dip to 1 V, column 16 within 5 mV after the ramp | | 8.4 | 11.2 (ss_3v0_m40) | us | 20 | extracted |
+| A2 dead zone | A1OUT - OUT for 1 uA, each way | | 26.5, 27.0 | | mV | | extracted block |
+| A2 current at 1 V | each way | | 3.5, 4.8 | | mA | | extracted block |
+| charge that A2 conducts against an event | every settle event, from the settling band on | | 0.21 | 0.61 (ff_3v6_105) | pC | 1 | extracted |
+| the same while the line slews | every settle event, from the event to the band | | 64 | 77.8 (ss_3v6_m40) | pC | | extracted |
+| ripple under a steady load | 20 uA sourced or sunk at OUT, 16 and 0 columns, 10 to 12 us after a full-scale step | | 9.44 | 5.25 (ss_3v6_m40) | mV | 1 at tt and ss_3v6_m40 | extracted, **missed** |
+| start-up | supply ramps of 10 us and 10 ms, dip to 1 V, column 16 within 5 mV after the ramp | | 8.2 | 11.2 (ss_3v0_m40) | us | 20 | extracted |
 
 Settling time grows with the column count, mostly through the Rz C_L tail that closes the line
 after A2 lets go. The model's worst event at each count, in us:
@@ -102,11 +106,11 @@ transistors' A1 and A2 start more slowly than the block testbenches show.
 |---|---|---|---|---|---|---|---|
 | static error | half the spread of VOUT-VIN from 0.2 V to VDD-0.2 V, code 16, no mismatch | 0.065 | 0.073 | 0.097 (ff_3v6_105) | mV | 1.5 | extracted |
 | hysteresis | tap swept up and back down | | 1.1e-05 | 6.5e-05 | mV | 0.05 | extracted |
-| offset before trim | worst \|VOUT-VIN\| over 0.2 V to VDD-0.2 V at code 16, 30 seeds | | 1.25 mean, 0.58 sigma | 2.19 | mV | inside the trim range | extracted |
-| offset after trim | the same at the chosen code, 27 C, 30 seeds | | 0.72 mean, 0.30 sigma | 1.36 | mV | 3 | extracted |
-| held offset | the 27 C code, 3.0 to 3.6 V and -40 to 105 C, 30 seeds | | 0.99 mean, 0.32 sigma | 1.71 | mV | 5 | extracted |
-| trim reach left | how far the untrimmed offset lies inside codes 0 and 31, 30 seeds | 12.3 | 13.5 mean | | mV | 0 | extracted |
-| chosen code | 30 seeds | 14 | | 18 | | | extracted |
+| offset before trim | worst \|VOUT-VIN\| over 0.2 V to VDD-0.2 V at code 16, 30 seeds | | 1.29 mean, 0.64 sigma | 2.87 | mV | inside the trim range | extracted |
+| offset after trim | the same at the chosen code, 27 C, 30 seeds | | 0.68 mean, 0.31 sigma | 1.72 | mV | 3 | extracted |
+| held offset | the 27 C code, 3.0 to 3.6 V and -40 to 105 C, 30 seeds | | 0.94 mean, 0.31 sigma | 1.73 | mV | 5 | extracted |
+| trim reach left | how far the untrimmed offset lies inside codes 0 and 31, 30 seeds | 12.1 | 13.9 mean | | mV | 0 | extracted |
+| chosen code | 30 seeds | 13 | | 18 | | | extracted |
 | offset before trim | 3 sigma, worse input region, with the systematic part | 3.61 | 3.95 | 4.29 | mV | | model |
 | offset after trim | 3 sigma | 1.99 | 2.02 | 2.05 | mV | 3 | model |
 | held offset | 3 sigma, -40 to 105 C at the corner's supply | 3.10 | 3.22 | 3.42 | mV | 5 | model |
@@ -122,8 +126,8 @@ corner, is in the model's offset table (offset_range.csv, below).
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
 | quiescent current | VDD plus VDDB, buffer and bias, settled, at 0.2 V, VDD/2 and VDD-0.2 V, tt | 41.0 | 42.3 | 49.1 | uA | 60 | extracted |
-| A2 current at a settled output | leakage included, at 0.2 V, VDD/2 and VDD-0.2 V | 0.105 | 0.185 (worst level) | 0.254 (ff_3v6_105) | uA | 0.5 | extracted |
-| the same, 30 seeds | every corner | | | 0.275 (ff_3v6_105, seed 1) | uA | 0.5 | extracted |
+| A2 current at a settled output | leakage included, at 0.2 V, VDD/2 and VDD-0.2 V | 0.100 | 0.187 (worst level) | 0.254 (ff_3v6_105) | uA | 0.5 | extracted |
+| the same, 30 seeds | every corner | | | 0.273 (ff_3v6_105, seed 8) | uA | 0.5 | extracted |
 | output noise density | column end, 16 columns, tap at VDD/2, 1 kHz / 10 kHz / 100 kHz | | 131 / 54 / 32 | | nV/sqrt(Hz) | | extracted `.noise`, estimate |
 | output noise | the density integrated from 1 Hz to 100 MHz, 16 columns | | 24.5 | | uV rms | | model on extracted `.noise`, estimate |
 
@@ -133,10 +137,16 @@ and its rppd noise was checked against 4kTR in the same run.
 
 ## Open items
 
-- A2's loop misses its 50-degree margin while sinking 10 uA: 27.8 degrees at ss_3v6_m40 with
-  16 columns and 49.2 at ff_3v6_105. Every case at 100 uA and at 1.5 mA has 67 degrees or more.
-  The design is not signed off while this stands.
-- The settling stretch target of 5 us is missed (7.92 us at ss_3v6_m40).
+- A2's loop misses its 50-degree margin at VDD/2 at ss_3v6_m40: 48.1 degrees sinking 10 uA
+  into 16 columns and 48.8 sourcing, where both of a half's ranges conduct. Every other
+  corner has 59.8 degrees or more. The design is not signed off while this stands.
+- After each event at 4 and 16 columns the column end goes 20 to 41 mV past the tap before it
+  closes, against the project's 5 mV. The charge on A2's Miller capacitors causes it.
+- A steady load at OUT of 15 to 40 uA makes A2 switch on and off (9.4 mV peak to peak at tt
+  with 20 uA). The ripple stays within 1 mV with no load, with 10 uA, and with 60 uA or more at
+  tt, so the largest steady load for a quiet line is 10 uA.
+- settle_time holds by 3 % at the cold slow corners (7.75 us at ss_3v0_m40), and the 5 us
+  stretch target is missed.
 
 ## Trim and test
 
@@ -162,8 +172,8 @@ The record format and the reason for each limit are in the production test seque
 
 ## Plots
 
-The plots are drawn by doc/make_plots.py from the CI run of 1b577c9, whose figures the run of
-db0013b repeats, and from the model runs and tables above.
+The plots are drawn by doc/make_plots.py from the CI run of 8fbe7d7 and from the model tables
+above (the model curves from a035101).
 
 ![16-column step](plots/settle_16col.png)
 

@@ -356,6 +356,87 @@ three recorded attempts stay in signoff/pending with their best figure.
   stability testbench as it stood on 5b4f815 gives 51.105 degrees (signoff sim tt, extracted
   core), as the new one does, so the figure is corrected to 51.1 rather than changed.
 
+## A2's gate drive and loop
+
+The design review of the drawn buffer found that A2 turns off late and overshoots the tap,
+and that its loop had no margin figure away from VDD-0.3 V. The runs below are on the
+extracted core with the schematic bias, trim DAC and switches (`signoff sim` at one corner)
+unless they say block testbench. The block testbench is a copy of A2's step testbench with
+its inner nodes saved, schematic A2 and a stand-in A1 of 3 V/us through 100 ohm.
+
+- **The overshoot comes from the charge on A2's Miller capacitor.** At the end of an action
+  each 10.8 pF capacitor holds C_M V_GS, about 6 to 7 pC. Returned through the output
+  mirror's diode, it keeps A2 pushing 10 to 20 uA past the tap for microseconds (the gate
+  voltage falls as 1/t). Returned at once by the idle clamp, it is a kick of 6 to 7 pC into
+  the line, about 13 mV at 16 columns and 40 to 100 mV at 1 to 4 columns. On the 16-column
+  steps the late kick even helps, since it arrives while the column is still 10 to 15 mV
+  short. overshoot_loaded stays open after the three attempts below.
+- **First attempt: a tracking pull on each output gate.** A copy of the output mirror's
+  diode current was compared with 1.3 times copies of its input mirrors, and the excess was
+  mirrored about 30 times onto the gate, with the clamp's excess copies limited to 50 nA and
+  YN's pull-up at 100 nA. In the block testbench the 16-column steps at ss_3v6_m40 ended 2.5
+  and 0 mV past the tap (10.7 and 7.1 before) and settled in 4.6 us. Extracted, the 1- and
+  4-column falling events still overshot by 36 to 69 mV (the clamp's kick), the worst settle
+  time at ss_3v6_m40 was 7.85 us, and A2's loop sinking 10 uA there fell to -95 degrees. The
+  diode's copy sits near VDDB and carries 2.3 times its share by DIBL even at L = 2 um, while
+  the input copies sit in triode, so the pull was on at the operating point. model_agreement
+  went to 31 %. Not kept.
+- **Second attempt: a switched zero resistor.** The zero resistor opened through two
+  inverters as the idle clamp returned, so that the Miller capacitor kept its charge, and its
+  plate was clamped only while the other half conducted (3 nA keeper otherwise). In the block
+  testbench every sinking event ended within 4 mV and the worst sourcing event at 18.7 mV
+  (tt, 4 columns). Extracted, the rising 16-column step at tt took 8.66 us with 27.6 mV of
+  overshoot, the settle transient at ss_3v6_m40 stopped with "timestep too small" and the
+  stability testbench found no operating point for A1 at level 1. Not kept.
+- **Third attempt: the clamp's copies limited alone** (50 nA, YN at 100 nA). In the block
+  testbench the falling 16-column step at ss_3v6_m40 ended 2.3 mV past the tap and settled
+  in 3.8 us instead of 5.0, but the same step at tt took 5.16 us instead of 3.93, because the
+  kick that had finished its tail came earlier. Not kept.
+- What remains is a compensation that stores no charge at the output gates, for example a
+  Miller capacitor into the low-impedance source of a cascode on each gate, with the idle
+  state of that node defined. That is a new A2 output stage, not a repair.
+- **A2's loop at VDD/2 had 14.4 degrees at ss_3v6_m40** once the stability testbench ran
+  A2 at three levels (27.8 at VDD-0.3 V, 35.6 sourcing at 0.3 V). At VDD/2 both ranges of a
+  half conduct and their gains add. In the folded paths (sink high range, source low range)
+  the excess went through a x1 mirror into a middle node that fed a x12 mirror, so the
+  middle node carried the excess alone on about 13 units of gate and its pole sat near
+  1 MHz. Moving the gain into the first mirror raised it step by step (worst case at
+  ss_3v6_m40, sinking 10 uA at 16 columns):
+
+  | first and second mirror | VDD-0.3 V | VDD/2 |
+  |---|---|---|
+  | x1, x12 (L = 0.5 um) | 27.8 | 17.7 |
+  | x2, x6 (second mirror 1 um) | 37.8 | not run |
+  | x3, x4 | 47.5 | 33.2 |
+  | x4, x3 | 56.9 | 39.2 |
+  | x4, x3, single-fold mirrors x10 and x9 | 55.6 | 48.1 (48.8 sourcing) |
+  | x4, x3, single-fold mirrors x8 and x7 | 55.4 | 51.0 |
+
+  The last row met booster_phase_margin at ss_3v6_m40, ff_3v6_105 (63.0) and ss_3v0_m40
+  (69.6), but its falling 16-column step settled in 7.996 us at ss_3v6_m40 and the model
+  testbench's A2 transfer needed the transient fallback at every point, so the one before it
+  is kept (7.69 us there, model_agreement 3.6 % at tt). booster_phase_margin stays open at
+  48.1 degrees.
+- **The model's trim sweep needed the transient fallback** at -40 C with the new mirrors
+  (model testbench at tt), where the other testbenches retry with the next gmin step ratio.
+  Fix: the model testbench throws such an attempt away and retries in the same order as the
+  trim testbench, and prints each retry.
+- **The core's idle testbench stopped at ss_3v0_m40** with "timestep too small" at the node
+  of A1's PMOS bias current, 1.6 us into the 1 us rise of the bench's bias currents, once
+  A2's mirror ratios changed (first CI run of a366a22, core configuration). Fix: steps of
+  5 ns at most, which gives 40.07 uA there against 40.14 uA for the old A2 (signoff sim
+  core_idle, extracted core).
+- **One idle seed stopped during the supply ramp.** Seed 23 at ss_3v0_m40 of the idle
+  testbench ended with "timestep too small" at 3.9 us with the new mirrors (CI run of
+  f170816), which left booster_idle_current_mismatch without a figure. Fix: steps of 100 ns
+  at most instead of 200 ns, which gives 0.104 uA for that seed and costs the idle runs about
+  half again (24 s a run against 16 s, CI run of 8fbe7d7).
+- **A steady load of 20 uA makes A2 oscillate.** With 20 uA sourced into OUT at 16 columns,
+  A1 carries it through Rz and A1OUT - OUT sits at A2's dead zone, and the sink half switches
+  on and off with a period of about 11 us (25.8 mV peak to peak at the column, tt). It holds
+  within 1 mV at 10 uA (A2 stays off) and at 60 uA and above (A2 conducts throughout). Not
+  mended yet. steady_load_ripple stays open.
+
 ## Model
 
 - **A model that stops A2 at its dead zone is a third short.** With A2 stopped as soon as

@@ -46,17 +46,16 @@ A line change needs no A1 slewing. OUT starts at the new level with the columns 
 one, so the first thing that happens is charge sharing through the switches.
 
 At tt the parameters are 3.55 V/us of A1 slewing each way, 1.11 MHz unity-gain frequency at
-16 columns, a dead zone of 26.9 mV sourcing and 26.2 mV sinking, a hand-off at 37.5 and
-42.4 mV, gate charges of 36 and 25 pC, clamp delays of 1.75 and 2.2 us, Rz of 2.45 kohm and
-0.85 kohm of switch resistance (model testbench, `signoff sim` at tt on a035101, and the CI
-run of db0013b, which gives the same figures).
+16 columns, a dead zone of 27.0 mV sourcing and 26.5 mV sinking, a hand-off at 39.7 and
+56.6 mV, gate charges of 34 and 22 pC, clamp delays of 2.0 us each way, Rz of 2.45 kohm and
+0.85 kohm of switch resistance (the model testbench of the CI run of 8fbe7d7, extracted core).
 
 | 16-column event at tt | model | transistors | error |
 |---|---|---|---|
-| step, 0.3 V to 3.0 V | 5.97 us | 6.05 us | 1.4 % |
-| step, 3.0 V to 0.3 V | 6.02 us | 6.27 us | 4.1 % |
-| line change, rising | 5.72 us | 5.45 us | 5.0 % |
-| line change, falling | 5.76 us | 6.09 us | 5.4 % |
+| step, 0.3 V to 3.0 V | 6.20 us | 6.34 us | 2.3 % |
+| step, 3.0 V to 0.3 V | 5.86 us | 5.92 us | 1.0 % |
+| line change, rising | 5.94 us | 5.78 us | 2.8 % |
+| line change, falling | 5.60 us | 5.81 us | 3.6 % |
 
 The limit is 15 % on each event. The gate discharge and the clamp delay are worth about 2 us
 at 16 columns. The same parameters with A2 stopped as soon as its input falls inside the dead
