@@ -292,11 +292,13 @@ a row says schematic or names a later run.
      - A2's 10 uA loop is judged without mismatch and not at ff with 3.6 V and -40 C.
      - moderate
      - `make booster-seeds` runs A2's 10 uA cases at every level and column count over 30
-       seeds at tt and ss_3v6_m40 and lists the failing seeds in doc/booster_seeds.md. The
+       seeds at tt and ss_3v6_m40 and lists the failing seeds in doc/booster_seeds.md. A2's
+       loop misses badly under mismatch at ss_3v6_m40, which is on the open list. The
        crossings run the stability testbench at ff_3v6_m40. There A1's loop at VDD-0.3 V has
        a negative DC loop gain, so that crossing has no phase_margin figure, and A2 reads 6.0
        degrees at VDD/2 (on the circuit before the mirror change). Both are on the open list.
-     - booster-seeds (SEEDS_FIG); crossings (doc/crossings.md)
+     - booster-seeds on a366a22 (6 of 30 seeds under 50 degrees at tt, worst 33.9; 25 of 30
+       at ss_3v6_m40, worst 9.3; open); crossings (doc/crossings.md)
    * - RW-5
      - A steady load of more than about V_dz/Rz at OUT holds A2 in its region of least
        margin.
