@@ -13,8 +13,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from ilmrefbuffer import model  # noqa: E402
 from ilmrefbuffer.measure import MeasureError, loop_margin, read_table, settle_time  # noqa: E402
+from trim import GMIN_FACTORS  # noqa: E402
 from ilmrefbuffer.ngspice import Session, SimulationError, fell_back  # noqa: E402
 
 # KLU reports singular steps inside gmin stepping as warnings, and the stepping goes on.
@@ -27,9 +29,6 @@ EVENT_START = 15e-6
 EVENTS = (("step", 1, 2e-6), ("step", -1, 18e-6), ("line", 1, 50e-6), ("line", -1, 82e-6))
 TARGET_BAND = 10e-3
 COLUMN_COUNTS = (0, 1, 2, 4, 8, 16)
-
-# the trim testbench's order
-GMIN_FACTORS = (10, 3, 30, 2, 5, 20)
 
 
 class Bench:

@@ -158,6 +158,17 @@ def settle_time(time, signal, event, span=14e-6, mean_from=12e-6, band=5e-3, dri
     return float(t_exit - event)
 
 
+def _event(time, current, line, start, stop, sign):
+    """A2's current and the line over one event window, checked."""
+    if sign not in (1, -1):
+        raise MeasureError(f"event direction {sign!r} is neither +1 nor -1")
+    time, current = _pair(time, current)
+    _, line = _pair(time, line)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is outside the waveform")
+    return time, current, line
+
+
 def opposite_charge(time, current, line, final, start, stop, sign, band=5e-3):
     """Charge that A2 conducts against the direction of an event, once the line has arrived.
 
@@ -167,12 +178,7 @@ def opposite_charge(time, current, line, final, start, stop, sign, band=5e-3):
     current has the opposite sign as a matter of course. A line that never arrives is counted over the
     whole window, which overstates the charge rather than hiding it.
     """
-    if sign not in (1, -1):
-        raise MeasureError(f"event direction {sign!r} is neither +1 nor -1")
-    time, current = _pair(time, current)
-    _, line = _pair(time, line)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is outside the waveform")
+    time, current, line = _event(time, current, line, start, stop, sign)
     window = np.nonzero((time >= start) & (time <= stop))[0]
     away = np.nonzero(np.abs(line[window] - final) > band)[0]
     begin = start
@@ -189,12 +195,7 @@ def slewing_opposite_charge(time, current, line, final, start, stop, sign, band=
     that is inside the band at start gives 0, and one that never enters it raises, since a
     count over the whole window would pass for a charge measured to an arrival.
     """
-    if sign not in (1, -1):
-        raise MeasureError(f"event direction {sign!r} is neither +1 nor -1")
-    time, current = _pair(time, current)
-    _, line = _pair(time, line)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window {start:.6g} to {stop:.6g} s is outside the waveform")
+    time, current, line = _event(time, current, line, start, stop, sign)
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     error = np.abs(np.interp(grid, time, line) - final) - band
     inside = np.nonzero(error <= 0)[0]
