@@ -37,7 +37,7 @@ against the limit at the worst corner.
 | row | limit | figure, worst corner | margin | from | status |
 |---|---|---|---|---|---|
 | function_typical, 16 events from 0 to 16 columns at tt | 8 us | 6.34 us | 21 % | extracted | met |
-| settle_time, the same at every corner | 8 us | 7.75 us at ss_3v0_m40 (rising 16-column step); 7.69 us at ss_3v6_m40 | 3.2 % | extracted | met |
+| settle_time, the same at every corner, without mismatch | 8 us | 7.75 us at ss_3v0_m40 (rising 16-column step); 7.69 us at ss_3v6_m40 | 3.2 % | extracted | met |
 | settle_time_stretch | 5 us | 7.75 us at ss_3v0_m40 | | extracted | stretch, missed |
 | overshoot_loaded (project row), column end past the tap at 4 and 16 columns | 5 mV | 41.2 mV at ff_3v6_105; 34.3 mV at tt | | extracted | open |
 | phase_margin, A1's loop, 51 cases a corner | 50 deg | 65.2 deg at ff_3v6_105 | 30 % | extracted | met |
@@ -58,7 +58,7 @@ against the limit at the worst corner.
 | steady_load_ripple (project row), 20 uA steady load, tt and ss_3v6_m40 | 1 mV | 9.44 mV at tt; 5.25 mV at ss_3v6_m40 | | extracted | open |
 | model_agreement, 16 columns at tt, each of four events | 15 % | 3.57 % (falling line change) | 76 % | model against extracted | met |
 | core_area (drawn core's own row) | 106000 um2 | 93251 um2 | 12.0 % | layout | met |
-| core_quiescent (drawn core's own row) | 60 uA | 42.8 uA at ff_3v6_105 | 29 % | extracted | met |
+| core_quiescent (drawn core's own row), VDD current alone, follower at VDD/2, with the bias and trim currents fixed in the testbench at every corner (1 uA each way to A1, 20 nA to A2, code 16) | 60 uA | 42.8 uA at ff_3v6_105. The chip's own bias rises with temperature, so with it the core draws more at that corner; the whole buffer with its bias draws up to 68.6 uA there over the input range (idle testbench, signoff sim at ff_3v6_105 on 2f7145d) | 29 % | extracted | met |
 
 The drawn core has zero DRC errors and matches its schematic in LVS. No testbench of that run
 needed ngspice's transient fallback for a figure; the stability, trim and model testbenches
@@ -72,7 +72,9 @@ PMOS rows drawn above its capacitors and Rz, which LVS and DRC pass) by settle_t
 ended `SIGNOFF OPEN`, with every failing item in signoff/pending (doc/ci_time.md gives its
 time). Only `SIGNOFF PASS` is signed off, and this design is not: booster_phase_margin misses
 at VDD/2 at ss_3v6_m40, A2 overshoots the tap at 4 and 16 columns, and a steady load of 15 to
-40 uA makes A2 switch on and off. Note that settle_time holds by 3 % at the cold slow corners.
+40 uA makes A2 switch on and off. Note that settle_time, without mismatch, holds by 3 % at the
+cold slow corners. With mismatch, some parts take longer than 8 us to settle a full-scale
+16-column step at the cold slow corners (ss_3v0_m40 and ss_3v6_m40).
 doc/datasheet.md gives every figure with minimum, typical and maximum over the corners.
 doc/failures.md has the details, and doc/crossings.md the corners that CI does not run.
 

@@ -66,9 +66,9 @@ Figures with 30 seeds are over the fixed mismatch seeds 1 to 30 at tt.
 
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
-| settling time to 5 mV at the column end | 0.3 V to VDD-0.3 V and back, and line changes, at 0, 1, 4 and 16 columns, worst event | 5.28 (ff_3v6_105) | 6.34 | 7.75 (ss_3v0_m40) | us | 8 | extracted |
-| the same, 0 columns | steps, worst event | 1.97 (ff_3v6_105) | 2.73 | 4.04 (ss_3v6_m40) | us | 8 | extracted |
-| the same, 16 columns | steps and line changes, worst event | 5.28 | 6.34 | 7.75 | us | 8 | extracted |
+| settling time to 5 mV at the column end | 0.3 V to VDD-0.3 V and back, and line changes, at 0, 1, 4 and 16 columns, worst event, no mismatch | 5.28 (ff_3v6_105) | 6.34 | 7.75 (ss_3v0_m40) | us | 8 | extracted |
+| the same, 0 columns | steps, worst event, no mismatch | 1.97 (ff_3v6_105) | 2.73 | 4.04 (ss_3v6_m40) | us | 8 | extracted |
+| the same, 16 columns | steps and line changes, worst event, no mismatch | 5.28 | 6.34 | 7.75 | us | 8 | extracted |
 | column end past the tap | every event at 4 and 16 columns, worst | 27.8 (ss_3v0_105) | 34.3 | 41.2 (ff_3v6_105) | mV | 5 | extracted, **missed** |
 | the same, every event | 0 to 16 columns, worst | 42.0 (ss_3v0_m40) | 59.8 | 94.8 (ff_3v6_105) | mV | | extracted |
 | settling time at 16 columns | worst of the four events | 5.38 | 6.20 | 7.17 | us | | model (tt from 8fbe7d7, others from a035101) |
@@ -126,6 +126,7 @@ corner, is in the model's offset table (offset_range.csv, below).
 | parameter | conditions | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|
 | quiescent current | VDD plus VDDB, buffer and bias, settled, at 0.2 V, VDD/2 and VDD-0.2 V, tt | 41.0 | 42.3 | 49.1 | uA | 60 | extracted |
+| the same at ff_3v6_105 | the same levels; the bias rises with temperature | 57.7 | | 68.6 | uA | | extracted (signoff sim idle at ff_3v6_105 on 2f7145d) |
 | A2 current at a settled output | leakage included, at 0.2 V, VDD/2 and VDD-0.2 V | 0.100 | 0.187 (worst level) | 0.254 (ff_3v6_105) | uA | 0.5 | extracted |
 | the same, 30 seeds | every corner | | | 0.273 (ff_3v6_105, seed 8) | uA | 0.5 | extracted |
 | output noise density | column end, 16 columns, tap at VDD/2, 1 kHz / 10 kHz / 100 kHz | | 131 / 54 / 32 | | nV/sqrt(Hz) | | extracted `.noise`, estimate |
@@ -145,8 +146,9 @@ and its rppd noise was checked against 4kTR in the same run.
 - A steady load at OUT of 15 to 40 uA makes A2 switch on and off (9.4 mV peak to peak at tt
   with 20 uA). The ripple stays within 1 mV with no load, with 10 uA, and with 60 uA or more at
   tt, so the largest steady load for a quiet line is 10 uA.
-- settle_time holds by 3 % at the cold slow corners (7.75 us at ss_3v0_m40), and the 5 us
-  stretch target is missed.
+- settle_time holds by 3 % at the cold slow corners (7.75 us at ss_3v0_m40, no mismatch), and
+  the 5 us stretch target is missed. With mismatch, some parts take longer than 8 us to settle
+  a full-scale 16-column step at the cold slow corners (ss_3v0_m40 and ss_3v6_m40).
 
 ## Trim and test
 
