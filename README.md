@@ -58,7 +58,7 @@ against the limit at the worst corner.
 | steady_load_ripple (project row), 20 uA steady load, tt and ss_3v6_m40 | 1 mV | 9.44 mV at tt; 5.25 mV at ss_3v6_m40 | | extracted | open |
 | model_agreement, 16 columns at tt, each of four events | 15 % | 3.57 % (falling line change) | 76 % | model against extracted | met |
 | core_area (drawn core's own row) | 106000 um2 | 93251 um2 | 12.0 % | layout | met |
-| core_quiescent (drawn core's own row), VDD current alone, follower at VDD/2, with the bias and trim currents fixed in the testbench at every corner (1 uA each way to A1, 20 nA to A2, code 16) | 60 uA | 42.8 uA at ff_3v6_105. The chip's own bias rises with temperature, so with it the core draws more at that corner; the whole buffer with its bias draws up to 68.6 uA there over the input range (idle testbench, signoff sim at ff_3v6_105 on 2f7145d) | 29 % | extracted | met |
+| core_quiescent (drawn core's own row), VDD current alone, follower at VDD/2, with the bias and trim currents fixed in the testbench at every corner (1 uA each way to A1, 20 nA to A2, code 16) | 60 uA | 42.8 uA at ff_3v6_105; the chip's own bias rises with temperature, so with it the core draws more there (the datasheet gives the whole buffer with its bias at that corner) | 29 % | extracted | met |
 
 The drawn core has zero DRC errors and matches its schematic in LVS. No testbench of that run
 needed ngspice's transient fallback for a figure; the stability, trim and model testbenches
